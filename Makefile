@@ -1,0 +1,62 @@
+# plugrid: placed-and-routed SG13G2 primitives and the buck_phase block.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS := hs_switch ls_switch
+EXAMPLE := switch_nmos_4000u_200
+SOURCES := $(shell find plugrid -name '*.py') plugrid/tech/sg13g2_templates.yaml plugrid/tech/sg13g2_grids.yaml
+TEMPLATE_GDS := build/templates/sg13g2_templates.gds
+
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+CELL_NETLISTS := $(CELLS:%=build/netlists/%.spice)
+EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
+
+.PHONY: all templates build buck_phase test budget clean
+
+all: build
+
+# TEMPLATES
+templates:
+	$(PYTHON) -m plugrid templates
+
+$(TEMPLATE_GDS): plugrid/tech/pcells.py
+	$(PYTHON) -c 'from plugrid.tech.templates import draw_pcells; draw_pcells()'
+
+# LAYOUTS AND NETLISTS
+build: $(CELL_GDS) $(CELL_NETLISTS) $(EXAMPLE_FILES)
+
+build/gds/%.gds: cells/%/layout.py $(SOURCES) $(TEMPLATE_GDS)
+	$(PYTHON) cells/$*/layout.py $@
+
+.SECONDEXPANSION:
+build/netlists/%.spice: cells/$$*/$$*.sch
+	mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) -o $(@D) -N $*.spice $<
+	test -s $@
+
+$(EXAMPLE_FILES) &: $(SOURCES) $(TEMPLATE_GDS)
+	$(PYTHON) -m plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/prims/$(EXAMPLE).gds
+
+# SIGN-OFF
+buck_phase: build
+	signoff run signoff/buck_phase.toml
+
+test: build
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run signoff/prims.toml || status=1; \
+	signoff run signoff/buck_phase.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# MEASUREMENTS
+budget: build
+	signoff extract signoff/buck_phase.toml $(CELLS)
+	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt
+
+clean:
+	rm -rf build

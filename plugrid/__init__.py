@@ -1,0 +1,2 @@
+"""Placed-and-routed analog primitives for IHP SG13G2."""
+__version__ = "0.1.0"

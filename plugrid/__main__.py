@@ -1,0 +1,5 @@
+import sys
+
+from plugrid.cli import main
+
+sys.exit(main())

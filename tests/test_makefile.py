@@ -1,0 +1,21 @@
+import subprocess
+
+from conftest import ROOT
+
+
+def dry_run(target):
+    result = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_build_never_starts_signoff():
+    recipe = dry_run("build")
+    assert "cells/hs_switch/layout.py" in recipe and "xschem" in recipe
+    assert "signoff" not in recipe
+
+
+def test_buck_phase_is_build_then_signoff():
+    recipe = dry_run("buck_phase").strip().splitlines()
+    assert recipe[-1] == "signoff run signoff/buck_phase.toml"
+    assert any("cells/ls_switch/layout.py" in line for line in recipe[:-1])

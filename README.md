@@ -1,0 +1,44 @@
+# plugrid
+
+plugrid is a Python library of placed-and-routed analog primitives for IHP SG13G2. It places the
+kit's PCells as laygo2 templates on fixed grids, falls back to klayout.db where laygo2 cannot do a
+step, and proves itself on one block, `buck_phase`: a 100 MHz single-phase buck from the 1.2 V rail
+to 0.9 V, signed off over corners and mismatch after extraction.
+
+## Set-up and the two commands
+
+On a fresh machine, from the repository's root:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+make buck_phase     # the main job: builds every GDS and netlist, then signs off buck_phase
+make test           # pytest, then signoff on the primitives and on buck_phase, then the open items
+```
+
+`.ci/run` does the same set-up and then `make test`.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| KLayout | freezing the SG13_dev PCells into templates (`klayout -zz -r`) |
+| xschem | the LVS schematics of the cells |
+| ngspice 45 | benches and the cost measurement |
+| Magic and Netgen | called by `signoff` |
+| the ihp-sg13g2 kit under `PDK_ROOT` | PCells, rule table, layer map, models |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, which lists every row, cell, view and fault of the
+specification not built yet.
+
+## Other targets
+
+| command | does |
+|---|---|
+| `make templates` | freezes the PCells into `plugrid/tech/sg13g2_templates.yaml` and `sg13g2_grids.yaml` |
+| `make build` | GDS and netlists of every cell and of the example switch, nothing else |
+| `make budget` | extracts both switches and times one transient of each netlist on one core |
+| `plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/sw.gds` | one switch to GDS and SPICE |
+
+The notes in `doc/` describe the primitives, the measured simulation cost and the design review.
