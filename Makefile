@@ -2,7 +2,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -19,17 +21,23 @@ EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
 all: build
 
+# PYTHON ENVIRONMENT
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -e ".[test]"
+	touch $@
+
 # TEMPLATES
-templates:
+templates: $(INSTALLED)
 	$(PYTHON) -m plugrid templates
 
-$(TEMPLATE_GDS): plugrid/tech/pcells.py
+$(TEMPLATE_GDS): plugrid/tech/pcells.py $(INSTALLED)
 	$(PYTHON) -c 'from plugrid.tech.templates import draw_pcells; draw_pcells()'
 
 # LAYOUTS AND NETLISTS
 build: $(CELL_GDS) $(CELL_NETLISTS) $(EXAMPLE_FILES)
 
-build/gds/%.gds: cells/%/layout.py $(SOURCES) $(TEMPLATE_GDS)
+build/gds/%.gds: cells/%/layout.py $(SOURCES) $(TEMPLATE_GDS) $(INSTALLED)
 	$(PYTHON) cells/$*/layout.py $@
 
 .SECONDEXPANSION:
@@ -38,7 +46,7 @@ build/netlists/%.spice: cells/$$*/$$*.sch
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	test -s $@
 
-$(EXAMPLE_FILES) &: $(SOURCES) $(TEMPLATE_GDS)
+$(EXAMPLE_FILES) &: $(SOURCES) $(TEMPLATE_GDS) $(INSTALLED)
 	$(PYTHON) -m plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/prims/$(EXAMPLE).gds
 
 # SIGN-OFF
@@ -59,4 +67,4 @@ budget: build
 	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -20,8 +20,10 @@ folder with a copy of the kit's ``.spiceinit`` plus ``set num_threads=1``, the t
 The deck ties the high side from a 1.2 V source to LX and the low side from LX to ground, each
 driven by an ideal 100 MHz pulse with 50 ps edges and 150 ps between one switch turning off and the
 other turning on. LX feeds 20 nH with 0.15 ohm into 100 nF with 10 mohm of ESR, loaded by 60 mA,
-starting from 0.9 V and 60 mA. The machine had 8 cores and ran nothing else of ours during the
-two runs.
+starting from 0.9 V and 60 mA. We ran it twice on 2026-12-19 on an 8-core machine. The table
+gives the second run, during which nothing else of ours was running. The first run shared the
+machine with pytest and signoff on other cores and took 372.4 s for the extracted netlists, 13%
+more.
 
 Results
 -------
@@ -37,28 +39,29 @@ Results
    * - extracted by Magic
      - 450
      - 100
-     - 372.4 s
-     - 1862
+     - 328.7 s
+     - 1643
    * - xschem schematic
      - 1
      - 1
-     - 1.7 s
-     - 9
+     - 1.3 s
+     - 6
 
 Magic extracts every 20 um finger as its own device, so the extracted pair is 550 PSP instances
-against 2 in the schematic, and one simulated microsecond costs about 200 times more. The device
+against 2 in the schematic, and one simulated microsecond costs about 250 times more. The device
 count equals the finger count of each cell. The extracted netlists hold only 12 and 6 lumped
 capacitors and resistors (``parasitics = "c"``), so the cost is the device count and not the
-wiring. ngspice's own elapsed time in the extracted run's log was 372.3 s, against the 372.4 s that
-the script measured around it.
+wiring. ngspice's own elapsed time in the extracted run's log was 328.6 s, against the 328.7 s that
+the script measured around it, and its analysis time was 327.1 s, so loading the netlist and the
+models is a small part.
 
-The cost per instance is about 3.4 s per simulated us, above the plan's estimate of 0.5 to 2 s. At
-1862 s/us the two switches alone are ten times over the plan's ceiling of 180 s/us for the whole
-extracted converter on 8 cores and forty times over the 45 s/us that closes CI on 2 cores. The
+The cost per instance is about 3 s per simulated us, above the plan's estimate of 0.5 to 2 s. At
+1643 s/us the two switches alone are nine times over the plan's ceiling of 180 s/us for the whole
+extracted converter on 8 cores and 36 times over the 45 s/us that closes CI on 2 cores. The
 converter cannot be signed off on Magic's netlist as it stands. Merging parallel fingers on
 identical nets into one instance, with every capacitor kept, is the work of the bridge issue and
-stands in ``signoff/pending`` as ``plugrid:check:merged_extraction``. The schematic run's 9 s/us
-shows what the merged pair should cost.
+stands in ``signoff/pending`` as ``plugrid:check:merged_extraction``. The schematic run's 6 s/us
+shows roughly what the merged pair should cost.
 
 The averages over the second 100 ns are a plausibility check of the deck and not a figure of the
 converter, since the LC filter rings at 3.56 MHz and 200 ns does not settle it. The output sat at

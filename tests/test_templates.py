@@ -76,3 +76,27 @@ def test_template_with_a_missing_gate_fails(tmp_path):
     broken.write_text(json.dumps(data))
     with pytest.raises(kit.KitError, match="gates"):
         templates.write_files(broken, tmp_path / "t.yaml", tmp_path / "g.yaml")
+
+
+def test_largest_box_wins_in_either_order():
+    small, large = [0, 0, 300, 300], [0, 0, 810, 20000]
+    assert templates._largest([small, large]) == large
+    assert templates._largest([large, small]) == large
+
+
+def test_routing_pitch_takes_the_larger_of_width_and_landing():
+    rules = {"M1_a": 0.16, "M1_b": 0.18, "Mn_a": 0.2, "Mn_b": 0.21}
+    lower = ("Metal1", "vertical", "M1_a", "M1_b")
+    upper = ("Metal2", "horizontal", "Mn_a", "Mn_b")
+
+    def grid_with(landing_x, landing_y):
+        box = [[-landing_x // 2, -landing_y // 2], [landing_x // 2, landing_y // 2]]
+        vias = {"via1": {"pins": {"bottom": {"xy": box}, "top": {"xy": box}}}}
+        return templates.routing_grid(lower, upper, "via1", vias, rules, 5)
+
+    wide = grid_with(290, 100)
+    assert wide["vertical"]["scope"] == [0, 470]     # landing 0.29 + 0.18
+    assert wide["horizontal"]["scope"] == [0, 410]   # width 0.2 + 0.21
+    narrow = grid_with(100, 300)
+    assert narrow["vertical"]["scope"] == [0, 340]   # width 0.16 + 0.18
+    assert narrow["horizontal"]["scope"] == [0, 510]  # landing 0.3 + 0.21

@@ -1,6 +1,4 @@
-# Run as: klayout -zz -r plugrid/tech/pcells.py -rd out=DIR
-# with KLAYOUT_PATH set to the kit's klayout folder. Writes DIR/sg13g2_templates.gds and
-# DIR/sg13g2_templates.json (geometry of each template), read by plugrid.tech.templates.
+"""Draw the template PCells in KLayout (klayout -zz -r pcells.py -rd out=DIR, KLAYOUT_PATH at the kit)."""
 import json
 import os
 import sys

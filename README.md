@@ -10,12 +10,13 @@ to 0.9 V, signed off over corners and mismatch after extraction.
 On a fresh machine, from the repository's root:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
 make buck_phase     # the main job: builds every GDS and netlist, then signs off buck_phase
 make test           # pytest, then signoff on the primitives and on buck_phase, then the open items
 ```
 
-`.ci/run` does the same set-up and then `make test`.
+Both make the Python environment in `.venv` from `pyproject.toml` on first use (laygo2, numpy,
+PyYAML, klayout, matplotlib for laygo2's plotting module, and pytest). `.ci/run` checks the
+machine's tools and runs `make test`.
 
 ## Tools the project needs
 
