@@ -10,6 +10,7 @@ def test_counts_devices_and_passives():
 
 @pytest.mark.parametrize("case, words", [("switch_garbled.spice", "unknown line"),
                                          ("switch_continued.spice", "continuation"),
+                                         ("switch_empty.spice", "no sg13_lv MOS"),
                                          ("no_such_netlist.spice", "missing")])
 def test_unreadable_netlists_fail(case, words):
     with pytest.raises(cost.CostError, match=words):

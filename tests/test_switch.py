@@ -89,6 +89,8 @@ BAD_REQUESTS = [
     (["--wtotal", "4000", "--fingers", "200", "--straps", "M4"], "must start at M3"),
     (["--wtotal", "4000", "--fingers", "200", "--dev", "nokit"], "nokit"),
     (["--wtotal", "4000", "--fingers", "four"], "numbers"),
+    (["--wtotal", "4000", "--fingers", "200", "--rows", "0"], "rows"),
+    (["--wtotal", "4000", "--fingers", "200", "--rows", "3"], "do not split"),
 ]
 
 

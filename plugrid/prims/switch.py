@@ -15,8 +15,8 @@ LAYER_ALIASES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4",
 VIA_OF = {"Metal2": "routing_12", "Metal3": "routing_23", "Metal4": "routing_34", "Metal5": "routing_45"}
 
 # VERTICAL STACK (nm)
-# Gate poly runs 180 past the active; the poly bar that joins the fingers spans 180 to 520 from the
-# active edge, its contacts 270 to 430, and the Metal1 gate bar 220 to 480.
+# Distances from the active edge. The PCell's gate poly ends 180 past the active, where the poly
+# bar that joins the fingers starts, and the bar carries one contact per finger.
 POLY_NEAR, POLY_FAR = 180, 520
 CONTACT_NEAR, CONTACT_FAR = 270, 430
 GATE_BAR_NEAR, GATE_BAR_FAR = 220, 480
@@ -27,7 +27,7 @@ SPINE_GAP = 400
 SPINE_WIDTH = 1000
 PSD_MARGIN = 620
 PSD_SIDE = 180
-# The deck grows nBuLay into NWell 1 um inside its edge; an ntap1 nearer the edge than that leaves
+# The deck grows nBuLay into NWell 1 um inside its edge. An ntap1 nearer the edge than that leaves
 # slivers of its own nBuLay that break NBL.a.
 NWELL_MARGIN = 1300
 STRIPE_TRACKS = 3
@@ -81,7 +81,9 @@ class Switch:
             raise PrimitiveError("fingers must be even, so that every row starts and ends on a source")
         self.straps = parse_straps(straps)
         self.name = name or "switch_%s_%gu_%d" % (self.family, wtotal, self.fingers)
-        self.rows = rows or self.pick_rows()
+        if rows is not None and (rows != int(rows) or rows < 1):
+            raise PrimitiveError("rows must be a positive whole number, got %s" % rows)
+        self.rows = int(rows) if rows is not None else self.pick_rows()
         if self.fingers % self.rows or (self.fingers // self.rows) % 2:
             raise PrimitiveError("%d rows do not split %d fingers into even rows" % (self.rows, self.fingers))
         self.design = None

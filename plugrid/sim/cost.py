@@ -27,19 +27,11 @@ def count_devices(path):
     if not path.exists():
         raise CostError("netlist %s is missing" % path)
     devices = passives = 0
-    subckt = False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
-        if not text or text.startswith("*"):
+        if not text or text.startswith(("*", ".")):
             continue
-        word = text.split()[0].lower()
-        if word == ".subckt":
-            subckt = True
-        elif word == ".ends":
-            subckt = False
-        elif word.startswith("."):
-            continue
-        elif DEVICE.match(text):
+        if DEVICE.match(text):
             devices += 1
         elif (CAPACITOR.match(text) or RESISTOR.match(text)) and len(text.split()) >= 4:
             passives += 1
@@ -47,7 +39,7 @@ def count_devices(path):
             raise CostError("%s:%d: continuation lines are not read here" % (path, number))
         else:
             raise CostError("%s:%d: unknown line %r" % (path, number, text[:60]))
-    if not subckt and devices == 0:
+    if devices == 0:
         raise CostError("%s holds no sg13_lv MOS device" % path)
     return devices, passives
 
@@ -59,7 +51,7 @@ def deck(netlists, stop_ns):
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 vin vin 0 1.2
-* high side on from 0.05 to 7.6 ns, low side on from 7.8 to 9.85 ns: 150 ps between edges
+* high side on from 0.05 to 7.6 ns and low side on from 7.8 to 9.85 ns, 150 ps between edges
 vgp gp 0 pulse(1.2 0 0 50p 50p 7.55n 10n)
 vgn gn 0 pulse(0 1.2 7.75n 50p 50p 2.05n 10n)
 xhs lx gp vin vin hs_switch
@@ -95,10 +87,9 @@ def run(name, netlists, stop_ns, folder):
                             capture_output=True, text=True, timeout=7200)
     seconds = time.perf_counter() - start
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    figures = parse_measures(result.stdout)
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise CostError("ngspice failed in %s: %s" % (folder, result.stderr.strip()[-400:]))
-    return seconds, figures
+    return seconds, parse_measures(result.stdout)
 
 
 def parse_measures(text):
