@@ -15,6 +15,8 @@ TEMPLATE_GDS := build/templates/sg13g2_templates.gds
 
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 CELL_NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CELL_MAGIC := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/extracted_rc/%.spice)
+CELL_EXTRACTED := $(CELLS:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
 .PHONY: all templates build buck_phase test budget clean
@@ -35,10 +37,22 @@ $(TEMPLATE_GDS): plugrid/tech/pcells.py $(INSTALLED)
 	$(PYTHON) -c 'from plugrid.tech.templates import draw_pcells; draw_pcells()'
 
 # LAYOUTS AND NETLISTS
-build: $(CELL_GDS) $(CELL_NETLISTS) $(EXAMPLE_FILES)
+build: $(CELL_GDS) $(CELL_NETLISTS) $(CELL_MAGIC) $(CELL_EXTRACTED) $(EXAMPLE_FILES)
 
 build/gds/%.gds: cells/%/layout.py $(SOURCES) $(TEMPLATE_GDS) $(INSTALLED)
 	$(PYTHON) cells/$*/layout.py $@
+
+# EXTRACTED NETLISTS
+# Magic's netlists with parasitics "c" and "rc", each cell with its own log folder so that
+# parallel jobs keep apart, then the project's netlist that buck_phase.toml signs off.
+build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice
+	signoff extract signoff/switches_magic.toml --out build/extract/$*/c $*
+
+build/extracted_rc/%.spice: build/gds/%.gds build/netlists/%.spice
+	signoff extract signoff/switches_magic.toml -D parasitics=rc --to build/extracted_rc --out build/extract/$*/rc $*
+
+build/merged/%.spice: build/extracted/%.spice build/extracted_rc/%.spice $(SOURCES)
+	$(PYTHON) -m plugrid.sim.extracted build/extracted/$*.spice --rc build/extracted_rc/$*.spice -o $@
 
 .SECONDEXPANSION:
 build/netlists/%.spice: cells/$$*/$$*.sch
@@ -63,8 +77,12 @@ test: build
 
 # MEASUREMENTS
 budget: build
-	signoff extract signoff/buck_phase.toml $(CELLS)
-	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m plugrid.sim.extracted build/extracted/$$cell.spice -o build/budget/fingers_merged/$$cell.spice || exit 1; \
+	done
+	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt --netlists unmerged=build/extracted \
+	  fingers_merged=build/budget/fingers_merged merged=build/merged schematic=build/netlists
+	$(PYTHON) -m plugrid.sim.switch_bench $(CELLS) --report build/budget/switch_bench.txt
 
 clean:
 	rm -rf build $(VENV)

@@ -38,8 +38,9 @@ specification not built yet.
 | command | does |
 |---|---|
 | `make templates` | freezes the PCells into `plugrid/tech/sg13g2_templates.yaml` and `sg13g2_grids.yaml` |
-| `make build` | GDS and netlists of every cell and of the example switch, nothing else |
-| `make budget` | extracts both switches and times one transient of each netlist on one core |
+| `make build` | GDS, schematic netlists and the project's extracted netlists of every cell, and the example switch; it may run `signoff extract`, never `signoff run` |
+| `make budget` | times one transient of each netlist of the switch pair on one core, and compares the merged switches with Magic's netlists |
 | `plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/sw.gds` | one switch to GDS and SPICE |
 
-The notes in `doc/` describe the primitives, the measured simulation cost and the design review.
+The notes in `doc/` describe the primitives, the extracted netlists, the measured simulation cost
+and the design review.
