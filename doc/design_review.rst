@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan of buck_phase went through one review round before any design work, with three readers
-hunting faults of ordinary operation, of limits and mode changes, and of budgets. A second review
-of the plan added two cases. Every finding changed the plan, and no limit was eased. This table
-keeps, for each finding, the case that fails, its severity, the fix, and the test or run that
-covers it. Where that test belongs to a cell not drawn yet, the row names the cell, and the open
-item stands in ``signoff/pending``.
+hunting faults of ordinary operation, of limits and mode changes, and of budgets. A later review
+added the cases R2.1 and R2.2, and a round on the revised budget, bench windows and error amp added
+R3.1 to R3.3. Every finding changed the plan, and no limit was eased. This table keeps, for each
+finding, the case that fails, its severity, the fix, and the test or run that covers it. Where
+that test belongs to a cell not drawn yet, the row names the cell, and the open item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,9 @@ item stands in ``signoff/pending``.
      - high
      - Measure device count and cost on the first extracted cell, merge parallel fingers in an own
        extracted netlist, keep the controller lean, budget in per-core seconds.
-     - ``make budget``, recorded in the simulation budget note. Magic extracts every finger, so the
-       merged netlist is open (``plugrid:check:merged_extraction``).
+     - ``make build`` writes the project's extracted netlists of both switches with the fingers merged
+       (``tests/test_extracted.py``, ``tests/test_switch_bench.py``), and ``make budget`` measures
+       their cost, recorded in the simulation budget note.
    * - B2
      - Even at 40 s/us, CI on 2 cores needs 80 to 130 minutes.
      - high
@@ -114,6 +116,33 @@ item stands in ``signoff/pending``.
      - high
      - Wake runs from 0.9 V with a 45 ohm load at every corner, held to 300 mA and 5 us.
      - softstart cell and the wake bench (``plugrid:bench:wake_from_0p9``).
+   * - R3.1
+     - 76 us at 100 s/us is 7,600 core-seconds, 63 minutes on 2 cores before the rest of
+       ``make test``, and the run table summed to 72.3 us.
+     - high
+     - Run table re-added to 87 us, 10 minutes kept for the rest of ``make test``, ceilings of
+       70 s/us on 2 cores and 275 s/us on 8, reset from the measured wall time of ``make test`` on
+       the top.
+     - ``make budget`` measures the switches with one transient a run (simulation budget note).
+       The cost of the assembled top and the wall time of its ``make test`` come with the top
+       (``plugrid:budget:top_cost``).
+   * - R3.2
+     - 0.2 us of settling is about one time constant of the closed loop, so a 0.9% duty error in the
+       initial state passes a 1 mV drift check and moves efficiency by about a point.
+     - high
+     - Drift limit 0.2 mV, efficiency corrected for the stored energy, mismatch samples settled
+       0.5 us, fine-step check extended to input power.
+     - The fine-step run of ``make budget`` gives the input power error of the switch pair. The drift
+       figure and the corrected efficiency belong to the steady bench (``buck_phase:spec:efficiency``,
+       ``buck_phase:spec:vout_low_mc``).
+   * - R3.3
+     - Eight units a side at 2.5 uA leave a VCE of 0.12 to 0.14 V at ss_hot with 0.50 V collectors,
+       which caps the first stage's gain at 39 to 44 dB.
+     - medium
+     - Nx 1 units, collectors at 0.60 V or more at ss_hot (load VSG at most 0.54 V at 1.14 V), node
+       table redone at 2.5 uA a unit.
+     - Error-amp sizing and its headroom refusal (``plugrid:sizing:erramp``), the erramp cell and its
+       erramp_ac bench (``plugrid:stretch:erramp_gain``).
 
 Rules for cells not drawn yet
 -----------------------------

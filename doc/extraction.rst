@@ -1,0 +1,168 @@
+Extracted netlists of the switches
+==================================
+
+Magic extracts every 20 um finger of a switch as its own device, 450 in hs_switch and 100 in
+ls_switch, and its netlist with parasitics "c" has no wiring resistance. We therefore sign off both
+switches on a netlist of our own, ``build/merged/CELL.spice``, named by ``extracted =`` in
+``signoff/buck_phase.toml``. It holds one instance per switch with ``m`` set to the finger count,
+every capacitor of Magic's "c" netlist, and one lumped series resistor per terminal taken from
+Magic's "rc" netlist of the same layout.
+
+How it is made
+--------------
+
+``make build`` runs three steps for each switch. None of them starts ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - command
+     - writes
+   * - Magic with parasitics "c"
+     - ``signoff extract signoff/switches_magic.toml``
+     - ``build/extracted/CELL.spice``
+   * - Magic with parasitics "rc"
+     - the same with ``-D parasitics=rc --to build/extracted_rc``
+     - ``build/extracted_rc/CELL.spice``
+   * - merge and lumped wiring
+     - ``python -m plugrid.sim.extracted``
+     - ``build/merged/CELL.spice``
+
+``signoff/switches_magic.toml`` exists only for these extractions. ``buck_phase.toml`` cannot
+serve, because signoff refuses to extract a cell whose ``extracted =`` file does not exist yet.
+Each extraction has its own log folder under ``build/extract/`` so that parallel make jobs keep
+apart.
+
+Merging the fingers
+-------------------
+
+MOS instances merge when they have the same model, w, l and all other parameters but ad, as, pd, ps
+and m, and their gate, bulk and unordered pair of drain and source are the same nets. The merged
+instance takes the drain from the net of the pair that comes first in the port list, so the
+schematic's order comes back. Each finger is turned to that drain before its geometry is read, so
+a finger written S G D B gives its as and ps to the merged drain.
+
+The merged instance keeps the per-finger w and takes ``m`` as the sum of the fingers' ``m``.
+Its ad, as, pd and ps are the m-weighted means of the fingers' values. Magic gives the end fingers
+of each row more source or drain area than the inner ones, so the values differ, and the mean keeps
+every junction's total area and perimeter. Summing w into one ``ng=N`` device would not. The
+Simulation budget section of "plugrid architecture" gives 6.95 pF of drain capacitance for that
+form of hs_switch against 7.85 pF for the unmerged one.
+
+The merge keeps every capacitor and resistor line and every instance of another model unchanged. It
+refuses a line it cannot read, such as an instance with a parameter that is no ``key=value``, a
+MOS instance without four nodes or a value that is no number, and a netlist with no subcircuit or
+no MOS instance.
+
+The kit's mismatch model scales the threshold and mobility draws of an instance by
+1/sqrt(m w l), as for independent fingers, and draws w and l once for the whole instance.
+
+Lumped wiring
+-------------
+
+Magic's "rc" netlist names the pieces of a net NET__*. For each terminal of each merged instance we
+take the resistors of that terminal's net and reduce them to one resistor between the port and the
+fingers. Each finger draws an equal share of 1 A from the port, and the lumped value is the mean
+voltage at the fingers' taps, which dissipates the same power as the network under those currents.
+The series resistor sits between the port net and a new node NET__XMn at the merged instance.
+Magic's capacitors stay on the port nets, as the "c" netlist places them.
+
+Equal finger currents are an upper bound. The real currents favour the fingers near the port, and
+of all distributions they dissipate the least, so the lumped resistance reads slightly high. The
+gap grows with the wiring's share of the on-resistance.
+
+.. list-table:: Lumped wiring resistance, ``make build`` of 2026-12-19
+   :header-rows: 1
+
+   * - cell
+     - drain
+     - gate
+     - source
+     - bulk
+   * - hs_switch
+     - 0.312 ohm
+     - 1.935 ohm
+     - 0.276 ohm
+     - 0.986 ohm
+   * - ls_switch
+     - 0.298 ohm
+     - 1.495 ohm
+     - 0.253 ohm
+     - 1.268 ohm
+
+Benches against Magic's netlists
+--------------------------------
+
+``python -m plugrid.sim.switch_bench hs_switch ls_switch``, part of ``make budget``, runs two
+benches at tt and 27 C, one thread per ngspice run. The on-resistance bench holds VGS at 1.2 V and
+VDS at 50 mV (for hs_switch, the source at 1.2 V, the gate at 0 V and the drain at 1.15 V) and
+divides VDS by the drain current. The drain capacitance bench holds the switch off, biases the drain
+at 0.6 V and reads the capacitance from the AC current at 1 MHz. The figures are from the run of
+``make budget`` on 2026-12-19, written to ``build/budget/switch_bench.txt``.
+
+.. list-table:: On-resistance at tt
+   :header-rows: 1
+
+   * - cell
+     - project's netlist
+     - Magic's "rc" netlist
+     - difference, limit 3%
+     - channel alone
+     - wiring's share
+   * - hs_switch
+     - 0.8569 ohm
+     - 0.8422 ohm
+     - +1.75%
+     - 0.2698 ohm
+     - 68.0%
+   * - ls_switch
+     - 0.8473 ohm
+     - 0.8278 ohm
+     - +2.35%
+     - 0.2989 ohm
+     - 63.9%
+
+The channel alone is the fingers-merged netlist with no wiring. The wiring's share is one minus
+its on-resistance over that of Magic's "rc" netlist. The lumped resistance reads high, as expected
+of equal finger currents, and inside the 3% limit. ``tests/test_switch_bench.py`` runs the same
+comparison on every ``make test``.
+
+.. list-table:: Off-state drain capacitance at 0.6 V
+   :header-rows: 1
+
+   * - cell
+     - project's netlist
+     - Magic's "c" netlist
+     - difference
+   * - hs_switch
+     - 6.1880 pF
+     - 6.1880 pF
+     - +0.0001%
+   * - ls_switch
+     - 1.6856 pF
+     - 1.6856 pF
+     - +0.0002%
+
+``tests/test_switch_bench.py`` holds ls_switch to 0.1% on every ``make test``.
+
+What the wiring tells
+---------------------
+
+About two thirds of each switch's on-resistance is wiring. Each port is one label at the end of
+one Metal4 strap, so all of the current enters the array at one point, and the Metal2 to Metal4
+mesh of the first cut is not sized for it. hs_switch as drawn has 0.84 ohm between its ports,
+more than three times the 0.27 ohm of its channel. The
+straps and the feed of the power path come with the bridge, which sizes them to the current
+densities of the SG13G2 Process Specification and checks them in the drawn layout
+(``plugrid:check:power_path``). These figures then change, and the lumped value comes closer to
+Magic's as the wiring's share falls.
+
+Limits of the method
+--------------------
+
+- Where two merged instances share a net, each gets its own series resistor, computed as if it
+  alone drew current from that net. Shared wiring then counts once for each instance. Both switches
+  have one instance per net.
+- The reduction is made at DC. The gate's lumped resistance stands for a distributed RC line, and
+  the capacitors are not split along the wiring.
