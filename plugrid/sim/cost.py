@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from plugrid.sim import ngspice
+from plugrid.sim import ngspice, report
 from plugrid.tech import kit
 
 DEVICE = re.compile(r"^[XxMm]\S*\s.*\b(sg13_lv_nmos|sg13_lv_pmos)\b")
@@ -174,11 +174,7 @@ def main(argv=None):
     except (ngspice.SimulationError, kit.KitError) as error:
         sys.stderr.write("cost: %s\n" % error)
         return 1
-    text = "\n".join(lines) + "\n"
-    sys.stdout.write(text)
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(text)
+    report.write(lines, args.report)
     return 0
 
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from plugrid.sim import extracted, ngspice
+from plugrid.sim import extracted, ngspice, report
 from plugrid.tech import kit
 
 VGS = 1.2
@@ -126,11 +126,7 @@ def main(argv=None):
     except (ngspice.SimulationError, extracted.NetlistError, kit.KitError) as error:
         sys.stderr.write("switch_bench: %s\n" % error)
         return 1
-    text = "\n".join(lines) + "\n"
-    sys.stdout.write(text)
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(text)
+    report.write(lines, args.report)
     return status
 
 
