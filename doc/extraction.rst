@@ -68,9 +68,9 @@ voltage at the fingers' taps, which dissipates the same power as the network und
 The series resistor sits between the port net and a new node NET__XMn at the merged instance.
 Magic's capacitors stay on the port nets, as the "c" netlist places them.
 
-Equal finger currents are an upper bound. The real currents favour the fingers near the port, and
-of all distributions they dissipate the least, so the lumped resistance reads slightly high. The
-gap grows with the wiring's share of the on-resistance.
+Equal finger currents make the lumped value an upper bound. The real currents favour the fingers
+near the port, and of all distributions they dissipate the least, so the lumped resistance reads
+slightly high. The gap grows with the wiring's share of the on-resistance.
 
 .. list-table:: Lumped wiring resistance, ``make build`` of 2026-12-19
    :header-rows: 1
