@@ -71,6 +71,8 @@ def test_source_first_ports_swap_the_geometry_too():
                                          ("merge_garbled_value.spice", "not a number"),
                                          ("merge_empty.spice", "no whole .subckt"),
                                          ("merge_no_mos.spice", "no MOS instance"),
+                                         ("merge_fractional_m.spice", "positive whole number"),
+                                         ("merge_zero_m.spice", "positive whole number"),
                                          ("no_such_netlist.spice", "missing")])
 def test_unreadable_netlists_fail(case, words):
     with pytest.raises(extracted.NetlistError, match=words):

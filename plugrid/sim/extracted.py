@@ -133,6 +133,9 @@ def read_instance(netlist, words, where):
     for key in ("w", "l") + PER_FINGER:
         if key in params:
             number(params[key])
+    multiplier = device.value("m", 1.0)
+    if multiplier < 1 or multiplier != int(multiplier):
+        raise NetlistError("%s: m=%s is not a positive whole number" % (where, params["m"]))
     netlist.devices.append(device)
 
 
