@@ -19,7 +19,7 @@ CELL_MAGIC := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/extracted_rc/%.
 CELL_EXTRACTED := $(CELLS:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
-.PHONY: all templates build buck_phase test budget clean
+.PHONY: all templates build buck_phase test budget devices inductor sizing clean
 
 all: build
 
@@ -83,6 +83,18 @@ budget: build
 	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt --netlists unmerged=build/extracted \
 	  fingers_merged=build/budget/fingers_merged merged=build/merged schematic=build/netlists
 	$(PYTHON) -m plugrid.sim.switch_bench $(CELLS) --report build/budget/switch_bench.txt
+
+# SIZING
+# The device table, the inductor ladder and the sizing report are committed; these remake them.
+devices: $(INSTALLED)
+	$(PYTHON) -m plugrid.sizing.devices --jobs 5 --folder build/devices -o plugrid/sizing/device_table.csv
+
+inductor: $(INSTALLED)
+	$(PYTHON) -m plugrid.sizing.inductor --inductance 20n --rdc 0.15 --q 10 --frequency 100meg \
+	  --name inductor_20n -o models/inductor_20n.spice
+
+sizing: $(INSTALLED)
+	$(PYTHON) -m plugrid size buck_phase --report doc/sizing_report.rst
 
 clean:
 	rm -rf build $(VENV)

@@ -24,19 +24,24 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - high
      - Ramp amplitude as a ratio of VDDA set by matched elements, per-corner initial conditions on
        every state node, 1 us of settling before the step.
-     - pwm cell and the load_step bench, whose drift figure flags an unsettled start
-       (``buck_phase:spec:droop``).
+     - The sizing takes the ramp as half of VDDA, so VIN over the ramp is 2 at every corner
+       (``tests/test_sizing_report.py``). The pwm cell and the load_step bench, whose drift figure
+       flags an unsettled start, come later (``buck_phase:spec:droop``).
    * - O2
      - Steady duty at ss and 100 mA of 0.88 to 0.89 against a maximum of 0.90.
      - medium
      - Maximum duty of at least 0.95, reset one-shot of 0.5 ns or less, 9000 um high side.
-     - hs_switch is drawn at 9000 um now (``make build``). The duty table of the bridge sizing and
-       the margin printed by the steady bench come later (``plugrid:sizing:bridge``).
+     - The bridge sizing prints the latch duty at every corner and load with 30 mohm of wiring per
+       switch and picks 6840 um with a margin of 0.060 at ss_hot and 100 mA
+       (``tests/test_bridge_sizing.py``, the sizing note). The margin printed by the steady bench
+       comes later (``buck_phase:spec:vout_low``).
    * - O3
      - Error-amp GBW falls to 76 to 78 MHz at the ss corners.
      - medium
      - Size for the wcs corner, 110 MHz nominal, Cc near 1.0 pF, gm2 near 3 mS.
-     - erramp cell and its erramp_ac bench (``plugrid:stretch:erramp_gbw``).
+     - The error-amp sizing sets Cc to 1.119 pF for 110 MHz at tt and refuses a GBW under 80 MHz at
+       any corner. It gives 90.3 MHz at ss_hot (``tests/test_erramp_sizing.py``). The erramp cell
+       and its erramp_ac bench come later (``plugrid:stretch:erramp_gbw``).
    * - O4
      - Error-amp wake cannot meet 200 ns while the bias needs 200 ns to start.
      - medium
@@ -101,7 +106,9 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Four times the emitters on one ABBA unit moves VOUT by only 28 mV at -40 C.
      - medium
      - The fault gives every unit of one side four times its emitters.
-     - erramp cell and its fault (``plugrid:fault:npn_emitters``).
+     - The error-amp sizing prints the fault's shift of VOUT, 42 to 64 mV
+       (``tests/test_erramp_sizing.py``). The erramp cell and its fault come later
+       (``plugrid:fault:npn_emitters``).
    * - R2.1
      - Every bench starts the PTAT core from initial conditions, so a start-up circuit too weak at
        ss_cold or on a slow rail would pass every row and never start on silicon.
@@ -141,8 +148,9 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - medium
      - Nx 1 units, collectors at 0.60 V or more at ss_hot (load VSG at most 0.54 V at 1.14 V), node
        table redone at 2.5 uA a unit.
-     - Error-amp sizing and its headroom refusal (``plugrid:sizing:erramp``), the erramp cell and its
-       erramp_ac bench (``plugrid:stretch:erramp_gain``).
+     - The error-amp sizing refuses a VCE under 0.25 V at any corner and keeps 24 mV above it at
+       ss_hot (``tests/test_erramp_sizing.py``). The erramp cell and its erramp_ac bench come later
+       (``plugrid:stretch:erramp_gain``).
 
 Rules for cells not drawn yet
 -----------------------------

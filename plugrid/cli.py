@@ -22,6 +22,15 @@ def prim_switch(args):
     print("%s: %d fingers in %d rows, wrote %s and %s" % (switch.name, switch.fingers, switch.rows, output, spice))
 
 
+def size(args):
+    from plugrid.sizing import buck_phase
+
+    argv = ["--table", args.table] if args.table else []
+    if args.report:
+        argv += ["--report", args.report]
+    return buck_phase.main(argv)
+
+
 def templates(args):
     from plugrid.tech import templates as generator
 
@@ -43,6 +52,11 @@ def parser():
     switch.add_argument("--spice", default=None, help="netlist path (default: the GDS path with .spice)")
     switch.add_argument("-o", "--output", required=True, help="GDS path")
     switch.set_defaults(run=prim_switch)
+    sizing = commands.add_parser("size", help="the sizing tables of a block")
+    sizing.add_argument("block", choices=["buck_phase"])
+    sizing.add_argument("--table", default=None, help="cached device table (default: the committed one)")
+    sizing.add_argument("--report", default=None, help="also write the tables to this reStructuredText file")
+    sizing.set_defaults(run=size)
     generate = commands.add_parser("templates", help="freeze the PCells into the template and grid files")
     generate.set_defaults(run=templates)
     return top

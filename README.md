@@ -41,6 +41,10 @@ specification not built yet.
 | `make build` | GDS, schematic netlists and the project's extracted netlists of every cell, and the example switch; it may run `signoff extract`, never `signoff run` |
 | `make budget` | times one transient of each netlist of the switch pair on one core, and compares the merged switches with Magic's netlists |
 | `plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/sw.gds` | one switch to GDS and SPICE |
+| `plugrid size buck_phase` | prints the sizing tables: bridge widths, duty and losses, Type III values, error-amp currents |
+| `make sizing` | the same, and writes them to `doc/sizing_report.rst` |
+| `make devices` | remakes the committed device table `plugrid/sizing/device_table.csv` with ngspice at the five corners |
+| `make inductor` | remakes the committed inductor ladder `models/inductor_20n.spice` |
 
-The notes in `doc/` describe the primitives, the extracted netlists, the measured simulation cost
-and the design review.
+The notes in `doc/` describe the primitives, the extracted netlists, the measured simulation cost,
+the sizing and the design review.
