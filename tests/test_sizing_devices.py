@@ -40,28 +40,15 @@ def test_missing_table_fails(tmp_path):
         devices.load(tmp_path / "absent.csv")
 
 
-def test_garbled_number_fails(tmp_path):
-    path = edited_table(tmp_path, "tt,nmos.ron_width,", "tt,nmos.ron_width,x")
-    with pytest.raises(devices.DeviceTableError, match="not a number"):
-        devices.load(path)
-
-
-def test_garbled_row_fails(tmp_path):
-    path = edited_table(tmp_path, "tt,nmos.leakage,", "tt,nmos.leakage,,")
-    with pytest.raises(devices.DeviceTableError, match="fields"):
-        devices.load(path)
-
-
-def test_wrong_unit_fails(tmp_path):
-    path = edited_table(tmp_path, ",ohm*um\n", ",ohm\n")
-    with pytest.raises(devices.DeviceTableError, match="expected ohm\\*um"):
-        devices.load(path)
-
-
-def test_missing_header_fails(tmp_path):
-    path = edited_table(tmp_path, "corner,quantity,value,unit\n", "")
-    with pytest.raises(devices.DeviceTableError, match="header"):
-        devices.load(path)
+@pytest.mark.parametrize("old,new,message", [
+    ("tt,nmos.ron_width,", "tt,nmos.ron_width,x", "not a number"),
+    ("tt,nmos.leakage,", "tt,nmos.leakage,,", "fields"),
+    (",ohm*um\n", ",ohm\n", "expected ohm\\*um"),
+    ("corner,quantity,value,unit\n", "", "header"),
+], ids=["garbled number", "garbled row", "wrong unit", "missing header"])
+def test_garbled_table_fails(tmp_path, old, new, message):
+    with pytest.raises(devices.DeviceTableError, match=message):
+        devices.load(edited_table(tmp_path, old, new))
 
 
 def test_missing_figure_fails(tmp_path):
