@@ -124,21 +124,16 @@ def test_on_resistance_matches_the_extracted_low_side_channel(tmp_path):
     assert ron * 2000 == pytest.approx(TABLE.value("tt", "nmos.ron_width"), rel=0.02)
 
 
+def operating_point_deck(title, corner, circuit, figure, expression):
+    return "\n".join(["* " + title, devices.library_lines(corner), circuit, ".control", "op",
+                      "let %s = %s" % (figure, expression), "print " + figure, "quit", ".endc", ".end", ""])
+
+
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_leakage_of_a_wide_fingered_device_at_ff_hot(tmp_path, kind):
     sign = 1 if kind == "nmos" else -1
-    deck = """* leakage of 8000 um in 400 fingers
-{libraries}
-vd d 0 {drain}
-x1 d 0 0 0 sg13_lv_{kind} w=8000u l=0.13u ng=400
-.control
-op
-let leakage = abs(i(vd))
-print leakage
-quit
-.endc
-.end
-""".format(libraries=devices.library_lines(FF_HOT), drain=sign * FF_HOT.vdd, kind=kind)
+    circuit = "vd d 0 %g\nx1 d 0 0 0 sg13_lv_%s w=8000u l=0.13u ng=400" % (sign * FF_HOT.vdd, kind)
+    deck = operating_point_deck("leakage of 8000 um in 400 fingers", FF_HOT, circuit, "leakage", "abs(i(vd))")
     leakage = run(deck, tmp_path)["leakage"] / 8000
     assert leakage == pytest.approx(TABLE.value("ff_hot", "%s.leakage" % kind), rel=0.05)
 
@@ -147,18 +142,8 @@ quit
 def test_reverse_drop_with_the_current_forced(tmp_path, kind):
     density = 30e-6
     sign = 1 if kind == "nmos" else -1
-    deck = """* third-quadrant drop with the current forced
-{libraries}
-i1 d 0 {current}
-x1 d 0 0 0 sg13_lv_{kind} w=20u l=0.13u ng=1
-.control
-op
-let drop = abs(v(d))
-print drop
-quit
-.endc
-.end
-""".format(libraries=devices.library_lines(TT), current=sign * density * 20, kind=kind)
+    circuit = "i1 d 0 %g\nx1 d 0 0 0 sg13_lv_%s w=20u l=0.13u ng=1" % (sign * density * 20, kind)
+    deck = operating_point_deck("third-quadrant drop with the current forced", TT, circuit, "drop", "abs(v(d))")
     drop = run(deck, tmp_path)["drop"]
     assert drop == pytest.approx(TABLE.reverse_drop("tt", kind, density), abs=0.003)
 
