@@ -79,8 +79,8 @@ LX to VIN instead. The latch duty adds the dead time and a turn-on delay. The lo
 - Inductor DC loss in Rdc, and the ripple's harmonics in the ladder's resistance at each harmonic.
 - The controller, 1 mA from the rail.
 
-The driver model sizes each chain from a first stage of 1 um NMOS to the switch's gate charge
-with the fewest stages of taper 4 or less. The PMOS of every stage is the square root of the
+The driver model sizes each chain at tt from a first stage of 1 um NMOS to the switch's gate
+charge with the fewest stages of taper 4 or less. The PMOS of every stage is the square root of the
 on-resistance ratio wider than its NMOS. The chains add their own gate charge to the gate-drive
 loss and their off devices to the power-down leakage.
 
@@ -112,9 +112,9 @@ The model rests on four values that no bench has measured yet. The bridge benche
      - the plan's tapered drivers
 
 The optimum is 6840 um of sg13_lv_pmos and 2080 um of sg13_lv_nmos. Its binding limit is the duty
-margin at ss_hot and 100 mA. The worst efficiency at 60 mA, 85.2% at ff_hot, is bounded by the
+margin at ss_hot and 100 mA. The worst efficiency at 60 mA, 85.1% at ff_hot, is bounded by the
 gate drive, which grows with the width, so a wider high side only buys duty margin. The first cut
-of 9000 um keeps 0.068 of margin, but its drivers leak 5.19 uA at ff_hot, over their 5 uA line.
+of 9000 um keeps 0.068 of margin and passes every check, but its worst efficiency is 84.4%.
 
 The model reproduces the plan's first-cut loss table at tt and 60 mA within 5% in total.
 
@@ -158,7 +158,7 @@ Two findings bind the bridge issue.
 - The sizing allows 30 mohm of wiring per switch. The drawn switches have about 0.57 ohm, because
   all current enters at one port label on a Metal4 strap, as the extraction note says.
 
-The driver leakage of the optimum, 4.32 uA, leaves 0.7 uA of its 5 uA line for the controller.
+The driver leakage of the optimum, 4.12 uA, leaves 0.9 uA of its 5 uA line for the controller.
 
 Loop
 ----

@@ -174,13 +174,16 @@ def reverse_drop(table, corner, kind, current, width):
     return table.reverse_drop(corner, kind, max(density, devices.REVERSE_DENSITIES[0]))
 
 
+def drivers(high_width, low_width, table, design):
+    """Both chains as drawn, sized at tt: the high side's first, then the low side's."""
+    return [driver(width * table.value("tt", "%s.gate_charge" % kind), design.taper, design.first_stage_nmos,
+                   table, "tt") for kind, width in (("pmos", high_width), ("nmos", low_width))]
+
+
 def gate_drive_power(high_width, low_width, table, corner, vin, design):
-    total = 0.0
-    for kind, width in (("pmos", high_width), ("nmos", low_width)):
-        load = width * table.value(corner, "%s.gate_charge" % kind)
-        chain = driver(load, design.taper, design.first_stage_nmos, table, corner)
-        total += (load + driver_charge(chain, table, corner)) * vin * design.frequency
-    return total
+    switches = high_width * table.value(corner, "pmos.gate_charge") + low_width * table.value(corner, "nmos.gate_charge")
+    chains = sum(driver_charge(chain, table, corner) for chain in drivers(high_width, low_width, table, design))
+    return (switches + chains) * vin * design.frequency
 
 
 def deadtime_power(table, corner, peak, valley, low_width, high_width, lx_charge, deadtime, f):
@@ -225,12 +228,11 @@ def leakage(high_width, low_width, table, design=Design()):
     """Power-down current from VIN at the leakage corner: the high side and both held drivers."""
     corner = design.leakage_corner
     high = high_width * table.value(corner, "pmos.leakage")
-    chains = [driver(width * table.value(corner, "%s.gate_charge" % kind), design.taper, design.first_stage_nmos,
-                     table, corner) for kind, width in (("pmos", high_width), ("nmos", low_width))]
+    high_side, low_side = drivers(high_width, low_width, table, design)
     # The high-side driver holds its output at VIN, the low-side driver holds its output at ground.
-    drivers = (driver_leakage(chains[0], table, corner, output_high=True)
-               + driver_leakage(chains[1], table, corner, output_high=False))
-    return high, drivers
+    held = (driver_leakage(high_side, table, corner, output_high=True)
+            + driver_leakage(low_side, table, corner, output_high=False))
+    return high, held
 
 
 # PICKERS

@@ -116,11 +116,10 @@ def report(result, command=COMMAND):
                           ["highest latch duty", "%.3f at %s, %g mA" % (highest_first.latch_duty, highest_first.corner,
                                                                     1e3 * highest_first.load)]])
     rows = []
-    for kind, width in (("pmos", chosen.high_width), ("nmos", chosen.low_width)):
-        chain = bridge.driver(width * result.table.value("tt", "%s.gate_charge" % kind), design.taper,
-                              design.first_stage_nmos, result.table, "tt")
-        rows.append(["high side" if kind == "pmos" else "low side", chain.stages, "%.2f" % chain.taper,
-                     "%.2f" % (chain.pmos[0] / chain.nmos[0]), " ".join("%.1f" % w for w in chain.nmos)])
+    for side, chain in zip(("high side", "low side"), bridge.drivers(chosen.high_width, chosen.low_width,
+                                                                     result.table, design)):
+        rows.append([side, chain.stages, "%.2f" % chain.taper, "%.2f" % (chain.pmos[0] / chain.nmos[0]),
+                     " ".join("%.1f" % w for w in chain.nmos)])
     lines += ["Drivers at tt, NMOS widths per stage in um", ""]
     lines += rst_table(["driver", "stages", "taper", "PMOS to NMOS", "NMOS widths"], rows)
     # LOOP
@@ -154,9 +153,10 @@ def report(result, command=COMMAND):
         rows.append([node.corner, "%.3f" % node.common_mode, "%.3f" % node.vbe, "%.3f" % node.emitter,
                      "%.0f" % (1e3 * node.tail_headroom), "%.3f" % min(node.collector, node.second_collector),
                      "%.3f" % node.vce, "%.0f" % (1e3 * node.collector_headroom), "%.1f" % (node.gbw / 1e6),
-                     "%.0f" % (node.second_pole / 1e6), "%.1f" % node.gain_db, "%.0f" % (1e3 * node.fault_shift)])
+                     "%.0f" % (node.second_pole / 1e6), "%.1f" % node.gain_db,
+                     "%.2f to %.2f" % (node.output_low, node.output_high), "%.0f" % (1e3 * node.fault_shift)])
     lines += rst_table(["corner", "CM V", "VBE V", "tail V", "tail room mV", "collector V", "VCE V",
-                        "VCE room mV", "GBW MHz", "pole 2 MHz", "gain dB", "fault shift mV"], rows)
+                        "VCE room mV", "GBW MHz", "pole 2 MHz", "gain dB", "VC range V", "fault shift mV"], rows)
     return lines
 
 

@@ -30,7 +30,6 @@ class Design:
     tail_floor: float = 0.15
     # Comparator input and wiring on VC, beside the compnet's C2.
     other_load: float = 0.5e-12
-    gain_target_db: float = 70.0
 
 
 def thermal_voltage(temp):
