@@ -66,8 +66,10 @@ Bridge
 
 For a pair of widths the bridge model finds the switch duty from the mean of LX over a period.
 The high side conducts for the switch duty, both dead times hold LX at the reverse-conduction drop
-of the peak and valley currents, and the low side conducts for the rest. A negative valley swings
-LX to VIN instead. The latch duty adds the dead time and a turn-on delay. The loss terms are these.
+of the peak and valley currents, and the low side conducts for the rest. A negative valley current
+charges LX towards VIN instead, fully or in part. The duty and the ripple depend on each other and
+are solved by half steps until the duty moves by less than 1e-9. The latch duty adds the dead
+time and a turn-on delay. The loss terms are these.
 
 - Conduction, the rms current of each interval, ripple included, in each switch's resistance.
 - Gate drive of each switch and its tapered driver, at the corner's rail.
@@ -112,9 +114,9 @@ The model rests on four values that no bench has measured yet. The bridge benche
      - the plan's tapered drivers
 
 The optimum is 6840 um of sg13_lv_pmos and 2080 um of sg13_lv_nmos. Its binding limit is the duty
-margin at ss_hot and 100 mA. The worst efficiency at 60 mA, 85.1% at ff_hot, is bounded by the
+margin at ss_hot and 100 mA. The worst efficiency at 60 mA, 85.0% at ff_hot, is bounded by the
 gate drive, which grows with the width, so a wider high side only buys duty margin. The first cut
-of 9000 um keeps 0.068 of margin and passes every check, but its worst efficiency is 84.4%.
+of 9000 um keeps 0.068 of margin and passes every check, but its worst efficiency is 84.3%.
 
 The model reproduces the plan's first-cut loss table at tt and 60 mA within 5% in total.
 

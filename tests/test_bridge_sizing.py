@@ -179,3 +179,21 @@ def test_optimum_passes_and_beats_its_neighbours():
 def test_no_passing_width_fails():
     with pytest.raises(bridge.SizingError, match="no pair of widths"):
         bridge.optimise(TABLE, CORNERS, high_range=(2000, 2400), low_range=(800, 1000))
+
+
+# DUTY SOLUTION
+def test_duty_has_no_step_where_the_valley_crosses_zero():
+    points = [bridge.operating_point(9000, 2000, TABLE, "ff_cold", load / 1000) for load in range(50, 71)]
+    assert points[0].valley < 0 < points[-1].valley
+    for first, second in zip(points, points[1:]):
+        assert 0 < second.latch_duty - first.latch_duty < 0.005
+
+
+def test_swing_mean_meets_itself_where_the_swing_fills_the_dead_time():
+    assert bridge.swing_mean(1.2, 0.01, 1.5e-12, 150e-12) == pytest.approx(0.6)
+    assert bridge.swing_mean(1.2, 0.01 * (1 + 1e-9), 1.5e-12, 150e-12) == pytest.approx(0.6)
+
+
+def test_a_duty_beyond_one_is_refused():
+    with pytest.raises(bridge.SizingError, match="does not settle"):
+        bridge.operating_point(9000, 2000, TABLE, "ss_hot", 0.1, replace(DESIGN, wiring_resistance=5.0))

@@ -139,18 +139,28 @@ def operating_point(high_width, low_width, table, corner, load, design=Design())
     # DUTY
     # Average of LX over a period, with the dead-time drops at the peak and valley currents.
     # The ripple depends on the duty, so a few fixed-point passes settle both.
-    for _ in range(8):
+    change = 1.0
+    for _ in range(100):
+        previous = duty
         ripple = (vin - load * rp - design.vout - load * ladder.rdc) * duty / (design.inductance * f)
         peak, valley = load + ripple / 2, load - ripple / 2
         after_high = -reverse_drop(table, corner, "nmos", peak, low_width)
         if valley >= 0:
             before_high = -reverse_drop(table, corner, "nmos", valley, low_width)
         else:
-            before_high = vin
+            before_high = swing_mean(vin, -valley, lx_charge, deadtime)
         dead = 2 * deadtime * f
         target = design.vout + load * ladder.rdc
-        duty = ((target + (1 - dead) * load * rn - deadtime * f * (after_high + before_high))
-                / (vin - load * rp + load * rn))
+        settled = ((target + (1 - dead) * load * rn - deadtime * f * (after_high + before_high))
+                   / (vin - load * rp + load * rn))
+        # Half steps: near a zero valley the dead-time level turns over and full steps oscillate.
+        duty = (duty + settled) / 2
+        change = abs(duty - previous)
+        if change < 1e-9:
+            break
+    if change >= 1e-9 or not 0 < duty < 1:
+        raise SizingError("duty at %s and %g mA does not settle (last %.4g, moved %.2g)"
+                          % (corner, 1e3 * load, duty, change))
     latch = duty + (deadtime + design.turn_on_delay) * f
     # LOSSES
     mean_square = load ** 2 + ripple ** 2 / 12
@@ -169,9 +179,24 @@ def operating_point(high_width, low_width, table, corner, load, design=Design())
 
 
 def reverse_drop(table, corner, kind, current, width):
-    """Drop of a switch conducting in reverse with its gate off; below the table, its lowest density."""
+    """Drop of a switch conducting in reverse with its gate off.
+
+    Below the table's lowest density the drop falls in proportion to the current, so that it
+    reaches zero with the current and the duty has no step where the valley crosses zero.
+    """
     density = abs(current) / width
-    return table.reverse_drop(corner, kind, max(density, devices.REVERSE_DENSITIES[0]))
+    lowest = devices.REVERSE_DENSITIES[0]
+    if density < lowest:
+        return table.reverse_drop(corner, kind, lowest) * density / lowest
+    return table.reverse_drop(corner, kind, density)
+
+
+def swing_mean(vin, current, lx_charge, deadtime):
+    """Mean of LX over the dead time while a negative valley current charges it towards VIN."""
+    swing_time = lx_charge / current
+    if swing_time >= deadtime:
+        return vin * deadtime / swing_time / 2
+    return vin * (1 - swing_time / deadtime / 2)
 
 
 def drivers(high_width, low_width, table, design):
