@@ -107,7 +107,7 @@ def node_table(table, corners, design, load_capacitance, load_units, second_unit
         vce = min(collector, second_collector) - emitter
         gm2 = second_units * table.unit(corner, "pmos", design.second_length, "gm", second_unit)
         gate_capacitance = (second_units * devices.UNIT_WIDTH * design.second_length
-                            * oxide_capacitance(table, corner))
+                            * gate_capacitance_per_area(table, corner, "pmos"))
         output_capacitance = load_capacitance * capacitance_scale + design.other_load
         pole = gm2 * cc / (2 * math.pi * (gate_capacitance * output_capacitance
                                            + cc * (gate_capacitance + output_capacitance)))
@@ -134,9 +134,10 @@ def node_table(table, corners, design, load_capacitance, load_units, second_unit
     return tuple(nodes)
 
 
-def oxide_capacitance(table, corner):
-    """Gate capacitance per um2, from the switch finger's gate charge over its 0.13 um length."""
-    return table.value(corner, "nmos.gate_charge") / devices.corner_named(corner).vdd / 0.13
+def gate_capacitance_per_area(table, corner, kind):
+    """Mean gate capacitance per um2 from 0 V to the rail, from the switch finger's gate charge."""
+    return (table.value(corner, "%s.gate_charge" % kind) / devices.corner_named(corner).vdd
+            / devices.SWITCH_LENGTH)
 
 
 def size(table, corners, load_capacitance, design=Design()):
