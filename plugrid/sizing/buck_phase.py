@@ -7,6 +7,8 @@ from pathlib import Path
 from plugrid.sizing import bridge, devices, erramp, loop
 
 COMMAND = "plugrid size buck_phase"
+# The plan's first cut of the switches in um, reported beside the optimum for comparison.
+FIRST_CUT = (9000.0, 2000.0)
 
 
 @dataclass(frozen=True)
@@ -48,7 +50,7 @@ def plant(point, design, filter_design):
 def size(table, design=bridge.Design(), filter_design=Filter(), amp_design=erramp.Design()):
     corners = tuple(c.name for c in devices.corners())
     chosen = bridge.optimise(table, corners, design)
-    first_cut = bridge.evaluate(9000.0, 2000.0, table, corners, design)
+    first_cut = bridge.evaluate(*FIRST_CUT, table, corners, design)
     plants = {c: plant(chosen.at(c, filter_design.step_load), design, filter_design) for c in corners}
     # The network is placed at tt with an ideal amplifier, the amplifier sized for the network's
     # C2, and the corners then judged with that amplifier.
