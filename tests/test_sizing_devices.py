@@ -10,9 +10,9 @@ TT = devices.corner_named("tt")
 FF_HOT = devices.corner_named("ff_hot")
 
 
-def run(deck, folder):
+def run(deck, folder, *names):
     output, _ = ngspice.run(deck, folder, timeout=600)
-    return devices.printed_values(output)
+    return {name: ngspice.figure(output, name) for name in names}
 
 
 # CACHED TABLE
@@ -104,7 +104,7 @@ def capacitance_deck(kind, terminal, corner):
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("terminal", ["gate", "drain"])
 def test_charge_matches_the_integrated_small_signal_capacitance(tmp_path, kind, terminal):
-    values = run(capacitance_deck(kind, terminal, TT), tmp_path)
+    values = run(capacitance_deck(kind, terminal, TT), tmp_path, *("c%d" % i for i in range(25)))
     capacitance = np.array([values["c%d" % i] for i in range(25)])
     volts = np.linspace(0, TT.vdd, 25)
     charge = np.trapezoid(capacitance, volts) / 20.0
@@ -134,7 +134,7 @@ def test_leakage_of_a_wide_fingered_device_at_ff_hot(tmp_path, kind):
     sign = 1 if kind == "nmos" else -1
     circuit = "vd d 0 %g\nx1 d 0 0 0 sg13_lv_%s w=8000u l=0.13u ng=400" % (sign * FF_HOT.vdd, kind)
     deck = operating_point_deck("leakage of 8000 um in 400 fingers", FF_HOT, circuit, "leakage", "abs(i(vd))")
-    leakage = run(deck, tmp_path)["leakage"] / 8000
+    leakage = run(deck, tmp_path, "leakage")["leakage"] / 8000
     assert leakage == pytest.approx(TABLE.value("ff_hot", "%s.leakage" % kind), rel=0.05)
 
 
@@ -144,7 +144,7 @@ def test_reverse_drop_with_the_current_forced(tmp_path, kind):
     sign = 1 if kind == "nmos" else -1
     circuit = "i1 d 0 %g\nx1 d 0 0 0 sg13_lv_%s w=20u l=0.13u ng=1" % (sign * density * 20, kind)
     deck = operating_point_deck("third-quadrant drop with the current forced", TT, circuit, "drop", "abs(v(d))")
-    drop = run(deck, tmp_path)["drop"]
+    drop = run(deck, tmp_path, "drop")["drop"]
     assert drop == pytest.approx(TABLE.reverse_drop("tt", kind, density), abs=0.003)
 
 
@@ -166,7 +166,7 @@ quit
 .endc
 .end
 """.format(libraries=devices.library_lines(TT), vbe=vbe, vce=devices.NPN_VCE)
-    values = run(deck, tmp_path)
+    values = run(deck, tmp_path, "collector", "go")
     assert values["collector"] == pytest.approx(2.5e-6, rel=0.01)
     assert values["go"] == pytest.approx(TABLE.npn_go("tt", devices.NPN_VCE), rel=0.15)
 
@@ -197,7 +197,7 @@ quit
 .end
 """.format(libraries=devices.library_lines(TT), gate=sign * vgs, drain=sign * devices.UNIT_VDS, kind=kind,
            length=length)
-    values = run(deck, tmp_path)
+    values = run(deck, tmp_path, "current", "gm", "gds")
     assert values["current"] == pytest.approx(current, rel=0.01)
     assert values["gm"] == pytest.approx(TABLE.unit("tt", kind, length, "gm", current), rel=0.03)
     assert values["gds"] == pytest.approx(TABLE.unit("tt", kind, length, "gds", current), rel=0.1)
@@ -217,5 +217,5 @@ def test_a_run_without_its_sweep_or_figure_fails(tmp_path):
     with pytest.raises(devices.DeviceTableError, match="cannot read the sweep"):
         devices.switch_figures("nmos", "ron = 30\n", tmp_path)
     (tmp_path / "reverse.txt").write_text("0 0\n-0.5 1e-3\n")
-    with pytest.raises(devices.DeviceTableError, match="printed no leakage"):
+    with pytest.raises(devices.DeviceTableError, match="printed 0 values of leakage"):
         devices.switch_figures("nmos", "ron = 30\n", tmp_path)

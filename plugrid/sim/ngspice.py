@@ -1,5 +1,6 @@
 """One ngspice run in a folder of its own, on one thread, with the kit's .spiceinit beside the deck."""
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -8,8 +9,20 @@ from pathlib import Path
 from plugrid.tech import kit
 
 
+# A "print" line, "name = value", or a "meas" line, "name = value from= ... to= ...".
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\w+=.*)?\s*$")
+
+
 class SimulationError(RuntimeError):
     """A run that failed or cannot give its figure."""
+
+
+def figure(text, name, where="the run"):
+    """The one value that the run printed or measured under name."""
+    values = [float(m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m and m.group(1) == name]
+    if len(values) != 1:
+        raise SimulationError("%s printed %d values of %s where one was expected" % (where, len(values), name))
+    return values[0]
 
 
 def run(deck, folder, timeout=7200):

@@ -1,6 +1,5 @@
 """Benches of one extracted switch at tt: on-resistance between its ports and off-state drain capacitance."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ VDS = 0.05
 VDRAIN_OFF = 0.6
 FREQUENCY = 1e6
 RON_LIMIT_PCT = 3.0
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class BenchError(ngspice.SimulationError):
@@ -69,12 +67,13 @@ def run(netlist_path, cell, bench, folder, kind=None):
 
 
 def parse(text, name):
-    values = [float(m.group(2)) for m in map(FIGURE.match, text.splitlines()) if m and m.group(1) == name]
-    if len(values) != 1:
-        raise BenchError("the run printed %d values of %s where one was expected" % (len(values), name))
-    if not values[0] > 0:
-        raise BenchError("%s = %g is not a positive figure" % (name, values[0]))
-    return values[0]
+    try:
+        value = ngspice.figure(text, name)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    if not value > 0:
+        raise BenchError("%s = %g is not a positive figure" % (name, value))
+    return value
 
 
 def deviation_pct(value, reference):

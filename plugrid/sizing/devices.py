@@ -133,15 +133,13 @@ quit
 
 
 def switch_figures(kind, output, folder):
-    printed = printed_values(output)
-    measured = measured_values(output)
     reverse = read_columns(Path(folder) / "reverse.txt")
     figures = {
-        "ron_width": pick(printed, "ron", folder) * SWITCH_WIDTH,
-        "leakage": pick(printed, "leakage", folder) / SWITCH_WIDTH,
-        "gate_charge": abs(pick(measured, "gate_charge", folder)) / SWITCH_WIDTH,
-        "drain_charge": abs(pick(measured, "drain_charge", folder)) / SWITCH_WIDTH,
-        "drain_energy": abs(pick(measured, "drain_energy", folder)) / SWITCH_WIDTH,
+        "ron_width": pick(output, "ron", folder) * SWITCH_WIDTH,
+        "leakage": pick(output, "leakage", folder) / SWITCH_WIDTH,
+        "gate_charge": abs(pick(output, "gate_charge", folder)) / SWITCH_WIDTH,
+        "drain_charge": abs(pick(output, "drain_charge", folder)) / SWITCH_WIDTH,
+        "drain_energy": abs(pick(output, "drain_energy", folder)) / SWITCH_WIDTH,
     }
     drop = np.abs(reverse[:, 0])
     density = reverse[:, 1] / SWITCH_WIDTH
@@ -229,7 +227,6 @@ quit
 
 
 def npn_figures(output, folder):
-    printed = printed_values(output)
     data = read_columns(Path(folder) / "npn.txt")
     vbe_grid = np.round(np.arange(0.4, 0.9 + 1e-9, 0.001), 6)
     vce_grid = np.round(np.arange(0.1, 0.8 + 1e-9, 0.01), 6)
@@ -238,8 +235,8 @@ def npn_figures(output, folder):
                                % (data.shape[0], vbe_grid.size * vce_grid.size))
     current = data[:, 1].reshape(vce_grid.size, vbe_grid.size)
     column = int(np.argmin(np.abs(vce_grid - NPN_VCE)))
-    figures = {"rppd.sheet": pick(printed, "resistance", folder) * RPPD_WIDTH / RPPD_LENGTH,
-               "cmim.area_capacitance": pick(printed, "capacitance", folder) / CMIM_SIDE ** 2}
+    figures = {"rppd.sheet": pick(output, "resistance", folder) * RPPD_WIDTH / RPPD_LENGTH,
+               "cmim.area_capacitance": pick(output, "capacitance", folder) / CMIM_SIDE ** 2}
     for target in NPN_CURRENTS:
         figures["npn.vbe@%g" % target] = crossing(vbe_grid, current[column], target, "npn collector current")
     for vce in NPN_GO_VCE:
@@ -252,10 +249,11 @@ def npn_figures(output, folder):
 
 
 # PARSING
-def pick(values, name, folder):
-    if name not in values:
-        raise DeviceTableError("the run in %s printed no %s" % (folder, name))
-    return values[name]
+def pick(output, name, folder):
+    try:
+        return ngspice.figure(output, name, "the run in %s" % folder)
+    except ngspice.SimulationError as error:
+        raise DeviceTableError(str(error)) from None
 
 
 def read_columns(path):
@@ -263,30 +261,6 @@ def read_columns(path):
         return np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DeviceTableError("cannot read the sweep %s: %s" % (path, error)) from error
-
-
-def printed_values(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and name.strip().isidentifier():
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                continue
-    return values
-
-
-def measured_values(output):
-    values = {}
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[1] == "=" and words[0].isidentifier():
-            try:
-                values[words[0]] = float(words[2])
-            except ValueError:
-                continue
-    return values
 
 
 def crossing(x, y, target, what):
