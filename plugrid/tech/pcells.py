@@ -9,6 +9,10 @@ import pya
 FINGER_WIDTHS_UM = [1, 2, 5, 10, 20]
 LENGTH_UM = 0.13
 TAP_SIZE_UM = 1.0
+# Delay elements of the deadtime cell: rppd bars 0.5 um wide, and an NMOS gate of 4 um2 as capacitor.
+RPPD_WIDTH_UM = 0.5
+RPPD_LENGTHS_UM = [4.2, 4.8]
+MOS_CAPACITOR = {"w": "4u", "l": "1u", "ng": "2"}
 VIA_PAIRS = [
     ("via1", "Metal1", "Metal2"),
     ("via2", "Metal2", "Metal3"),
@@ -56,6 +60,11 @@ def main():
             name = "%s_%su" % (device, width)
             params = {"w": um(2 * width), "l": um(LENGTH_UM), "ng": "2"}
             requests.append((name, device, params, {"kind": "mos", "finger_um": width, "fingers": 2}))
+    requests.append(("moscap", "nmos", dict(MOS_CAPACITOR), {"kind": "capacitor"}))
+    for length in RPPD_LENGTHS_UM:
+        name = "rppd_%s" % ("%gu" % length).replace(".", "u").rstrip("u")
+        params = {"w": um(RPPD_WIDTH_UM), "l": um(length), "b": "0"}
+        requests.append((name, "rppd", params, {"kind": "resistor", "w_um": RPPD_WIDTH_UM, "l_um": length}))
     for device in ("ptap1", "ntap1"):
         params = {"w": um(TAP_SIZE_UM), "l": um(TAP_SIZE_UM)}
         requests.append((device[:4], device, params, {"kind": "tap"}))

@@ -121,6 +121,19 @@ def tap_record(name, record, numbers):
     return {"libname": LIBRARY, "cellname": name, "bbox": bbox, "pins": {"B": _pin(metal, "Metal1", "B")}}
 
 
+def resistor_record(name, record, numbers):
+    """A poly resistor bar: its two Metal1 heads as pins, the lower one A."""
+    shapes = record["shapes"]
+    heads = sorted(_unique_boxes(shapes, *numbers["Metal1"]["drawing"]), key=lambda b: b[1])
+    poly = _unique_boxes(shapes, *numbers["GatPoly"]["drawing"])
+    if len(heads) != 2 or not poly:
+        raise kit.KitError("template %s has %d Metal1 heads and %d poly boxes, not 2 and some"
+                           % (name, len(heads), len(poly)))
+    bbox = [[min(b[0] for b in poly), min(b[1] for b in poly)], [max(b[2] for b in poly), max(b[3] for b in poly)]]
+    pins = {"A": _pin(heads[0], "Metal1", "A"), "B": _pin(heads[1], "Metal1", "B")}
+    return {"libname": LIBRARY, "cellname": name, "bbox": bbox, "pins": pins}
+
+
 def via_record(name, record, numbers):
     bottom, top = record["bottom"], record["top"]
     cut_layer = {"via1": "Via1", "via2": "Via2", "via3": "Via3", "via4": "Via4",
@@ -172,6 +185,11 @@ def write_files(data_path, template_file=None, grid_file=None):
         if record["kind"] == "mos":
             templates[name], pitch = mos_record(name, record, numbers)
             pitches.add(pitch)
+        elif record["kind"] == "capacitor":
+            # A long gate used as a capacitor keeps its own pitch, off the finger grid.
+            templates[name], _ = mos_record(name, record, numbers)
+        elif record["kind"] == "resistor":
+            templates[name] = resistor_record(name, record, numbers)
         elif record["kind"] == "tap":
             templates[name] = tap_record(name, record, numbers)
         else:
