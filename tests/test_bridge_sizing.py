@@ -51,9 +51,11 @@ def test_terms_against_a_hand_calculation_with_a_weak_high_side():
     assert point.ripple == pytest.approx(ripple, rel=0.02)
     conduction = (load ** 2 + ripple ** 2 / 12) * (duty * rp + (1 - duty - 2 * td * f) * rn)
     assert point.losses["conduction"] == pytest.approx(conduction, rel=0.02)
-    # The plan's t / (t - 1) for taper 4; the chains round their stage counts up, so their taper is lower.
-    gate = (9000 * 1.708e-15 + 2000 * 2.034e-15) * vin * f * 4 / 3
-    assert point.losses["gate_drive"] == pytest.approx(gate, rel=0.08)
+    # Each chain adds its load over (t - 1) for the taper t of its fixed stage count, and its own
+    # drains add 0.52 of that: (1.075 + 2.015 * 0.881) / (2.034 + 2.015 * 1.708) fC/um at tt.
+    high, low = bridge.drivers(9000, 2000, table, bridge.Design())
+    gate = sum(load * (1 + 1.52 / (t - 1)) for load, t in ((9000 * 1.708e-15, high.taper), (2000 * 2.034e-15, low.taper)))
+    assert point.losses["gate_drive"] == pytest.approx(gate * vin * f, rel=0.08)
     peak = load + ripple / 2
     valley = load - ripple / 2
     deadtime = (table.reverse_drop("tt", "nmos", peak / 2000) * peak
@@ -174,6 +176,7 @@ def test_optimum_passes_and_beats_its_neighbours():
                       (sizing.high_width, sizing.low_width - step)):
         neighbour = bridge.evaluate(high, low, TABLE, CORNERS)
         assert bridge.refusals(neighbour) or bridge.worst_efficiency(neighbour).efficiency <= best
+    assert (sizing.high_width, sizing.low_width) == bridge.DRAWN_WIDTHS
 
 
 def test_no_passing_width_fails():

@@ -11,6 +11,10 @@ class SizingError(ValueError):
     """A request the sizing refuses, with the limit it breaks."""
 
 
+# The switch widths in um that the cells draw, high side first; a test holds them to the optimum.
+DRAWN_WIDTHS = (6840.0, 2080.0)
+
+
 # DESIGN
 @dataclass(frozen=True)
 class Design:
@@ -30,7 +34,11 @@ class Design:
     # First-cut allowance for the gate passing through threshold, until the bridge benches measure it.
     turn_on_delay: float = 50e-12
     taper: float = 4.0
-    first_stage_nmos: float = 1.0
+    # The smallest drawn stage, one template unit of two 1 um fingers.
+    first_stage_nmos: float = 2.0
+    # Stage counts of the high-side and low-side chains. The deadtime cell's logic fixes their
+    # parity: the high-side chain does not invert and the low-side chain does.
+    driver_stages: tuple = (6, 5)
     # Strap and via resistance of each switch's path, a budget the bridge layout has to meet.
     wiring_resistance: float = 0.03
     controller_current: float = 1e-3
@@ -57,11 +65,12 @@ class Driver:
         return len(self.nmos)
 
 
-def driver(load_charge, taper, first_nmos, table, corner):
+def driver(load_charge, taper, first_nmos, table, corner, stages=None):
     """The chain that drives load_charge (C at the corner's rail) with a taper no larger than asked.
 
     The PMOS of every stage is sqrt(Rp/Rn) times its NMOS, the ratio that gives the least
-    average delay of an inverter chain, from the on-resistances of the corner.
+    average delay of an inverter chain, from the on-resistances of the corner. A stage count,
+    where given, replaces the least count that the taper allows, and must not be smaller.
     """
     if not taper > 1:
         raise SizingError("driver taper %g is not above 1" % taper)
@@ -71,15 +80,23 @@ def driver(load_charge, taper, first_nmos, table, corner):
     ratio = math.sqrt(table.value(corner, "pmos.ron_width") / table.value(corner, "nmos.ron_width"))
     charge_per_nmos = table.value(corner, "nmos.gate_charge") + ratio * table.value(corner, "pmos.gate_charge")
     first_charge = first_nmos * charge_per_nmos
-    stages = max(1, math.ceil(math.log(load_charge / first_charge) / math.log(taper) - 1e-9))
+    least = max(1, math.ceil(math.log(load_charge / first_charge) / math.log(taper) - 1e-9))
+    if stages is None:
+        stages = least
+    elif stages != int(stages) or stages < least:
+        raise SizingError("a chain of %s stages cannot drive %g C with a taper of %g or less"
+                          % (stages, load_charge, taper))
+    stages = int(stages)
     actual = (load_charge / first_charge) ** (1.0 / stages)
     nmos = tuple(first_nmos * actual ** k for k in range(stages))
     return Driver(nmos=nmos, pmos=tuple(ratio * w for w in nmos), taper=actual)
 
 
 def driver_charge(chain, table, corner):
-    return sum(n * table.value(corner, "nmos.gate_charge") + p * table.value(corner, "pmos.gate_charge")
-               for n, p in zip(chain.nmos, chain.pmos))
+    """Charge of the chain's own gates and of its stage outputs' drains, which swing with them."""
+    per_nmos = table.value(corner, "nmos.gate_charge") + table.value(corner, "nmos.drain_charge")
+    per_pmos = table.value(corner, "pmos.gate_charge") + table.value(corner, "pmos.drain_charge")
+    return sum(n * per_nmos + p * per_pmos for n, p in zip(chain.nmos, chain.pmos))
 
 
 def driver_leakage(chain, table, corner, output_high):
@@ -200,9 +217,10 @@ def swing_mean(vin, current, lx_charge, deadtime):
 
 
 def drivers(high_width, low_width, table, design):
-    """Both chains as drawn, sized at tt: the high side's first, then the low side's."""
+    """Both chains as drawn, sized at tt with the design's stage counts: the high side's first, then the low side's."""
     return [driver(width * table.value("tt", "%s.gate_charge" % kind), design.taper, design.first_stage_nmos,
-                   table, "tt") for kind, width in (("pmos", high_width), ("nmos", low_width))]
+                   table, "tt", stages)
+            for (kind, width), stages in zip((("pmos", high_width), ("nmos", low_width)), design.driver_stages)]
 
 
 def gate_drive_power(high_width, low_width, table, corner, vin, design):
