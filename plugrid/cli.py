@@ -22,6 +22,22 @@ def prim_switch(args):
     print("%s: %d fingers in %d rows, wrote %s and %s" % (switch.name, switch.fingers, switch.rows, output, spice))
 
 
+def prim_driver(args):
+    from plugrid.prims.driver import Driver
+
+    output = Path(args.output)
+    spice = Path(args.spice) if args.spice else output.with_suffix(".spice")
+    try:
+        driver = Driver(args.stages, args.taper, args.first, name=args.name)
+        driver.write(output, spice)
+    except BaseException:
+        for path in (output, spice):
+            path.unlink(missing_ok=True)
+        raise
+    fingers = ", ".join("%d x %g" % (s.fingers, s.nmos_finger) for s in driver.drawn)
+    print("%s: %d stages of %s um NMOS fingers, wrote %s and %s" % (driver.name, driver.stages, fingers, output, spice))
+
+
 def size(args):
     from plugrid.sizing import buck_phase
 
@@ -52,6 +68,14 @@ def parser():
     switch.add_argument("--spice", default=None, help="netlist path (default: the GDS path with .spice)")
     switch.add_argument("-o", "--output", required=True, help="GDS path")
     switch.set_defaults(run=prim_switch)
+    driver = kinds.add_parser("driver", help="a tapered chain of inverters with rails, taps and an output strap")
+    driver.add_argument("--stages", required=True, help="stage count, whole")
+    driver.add_argument("--taper", required=True, help="width ratio of one stage to the one before, above 1")
+    driver.add_argument("--first", default="2", help="NMOS width of the first stage in um (default 2)")
+    driver.add_argument("--name", default=None, help="cell name")
+    driver.add_argument("--spice", default=None, help="netlist path (default: the GDS path with .spice)")
+    driver.add_argument("-o", "--output", required=True, help="GDS path")
+    driver.set_defaults(run=prim_driver)
     sizing = commands.add_parser("size", help="the sizing tables of a block")
     sizing.add_argument("block", choices=["buck_phase"])
     sizing.add_argument("--table", default=None, help="cached device table (default: the committed one)")

@@ -5,7 +5,9 @@ from pathlib import Path
 import klayout.db as kdb
 import laygo2
 import laygo2.interface.yaml
+import numpy as np
 import yaml
+from laygo2.object.grid import CircularMapping, OneDimGrid, RoutingGrid
 from laygo2.object.technology import BaseTechnology
 
 from plugrid.tech import kit, templates
@@ -44,6 +46,29 @@ class Technology(BaseTechnology):
 @functools.lru_cache(maxsize=1)
 def technology():
     return Technology()
+
+
+def track_grid(tech, base_name, name, xs, ys, vwidth, hwidth, vextension, hextension, vlayer=None):
+    """A routing grid on the given track positions, with the layers and via of a committed grid.
+
+    vlayer puts another metal on the vertical tracks, such as Metal2 strips over Metal1 columns.
+    """
+    base = tech.tech_grids[base_name]
+    span_x = int(max(xs)) + 1 if len(xs) else 1
+    span_y = int(max(ys)) + 1 if len(ys) else 1
+    vertical, vertical_pin = base.vlayer, base.pin_vlayer
+    if vlayer:
+        vertical = CircularMapping(elements=[[vlayer, "drawing"]], dtype=object)
+        vertical_pin = CircularMapping(elements=[[vlayer, "pin"]], dtype=object)
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=name + "_v", scope=[0, span_x], elements=np.array(xs, dtype=int)),
+        hgrid=OneDimGrid(name=name + "_h", scope=[0, span_y], elements=np.array(ys, dtype=int)),
+        vwidth=CircularMapping([vwidth]), hwidth=CircularMapping([hwidth]),
+        vextension=CircularMapping([vextension]), hextension=CircularMapping([hextension]),
+        vextension0=CircularMapping([vextension]), hextension0=CircularMapping([hextension]),
+        vlayer=vertical, hlayer=base.hlayer, pin_vlayer=vertical_pin, pin_hlayer=base.pin_hlayer,
+        viamap=base.viamap, primary_grid=base.primary_grid, xcolor=base.xcolor, ycolor=base.ycolor)
 
 
 def box_of(rect):
