@@ -7,6 +7,7 @@ from conftest import ROOT, run_plugrid
 from layout_probe import Probe
 from plugrid.prims.base import PrimitiveError
 from plugrid.prims.switch import Switch
+from plugrid.sizing import bridge
 
 
 def built(tmp_path, dev, wtotal, fingers, straps="M3,M4"):
@@ -67,8 +68,10 @@ def test_example_switch_of_the_issue(tmp_path):
     assert "sg13_lv_nmos w=4000u l=0.13u ng=200 m=1" in netlist
 
 
-@pytest.mark.parametrize("cell, fingers, wtotal", [("hs_switch", 450, 9000), ("ls_switch", 100, 2000)])
+# The sizing's drawn widths in 20 um fingers; the xschem schematics must say the same.
+@pytest.mark.parametrize("cell, fingers, wtotal", [("hs_switch", 342, 6840), ("ls_switch", 104, 2080)])
 def test_cells_of_buck_phase(cell, fingers, wtotal):
+    assert wtotal == bridge.DRAWN_WIDTHS[0 if cell == "hs_switch" else 1]
     gds = ROOT / "build" / "gds" / ("%s.gds" % cell)
     netlist = ROOT / "build" / "netlists" / ("%s.spice" % cell)
     assert gds.exists() and netlist.exists(), "run make build first"

@@ -10,8 +10,8 @@ N 20 -60 20 -30 {lab=S}
 N 20 0 60 0 {lab=B}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=9000u
-ng=450
+w=6840u
+ng=342
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

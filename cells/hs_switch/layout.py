@@ -1,6 +1,8 @@
 import sys
 
 from plugrid.prims.switch import Switch
+from plugrid.sizing import bridge
 
-# High-side switch, 9000 um of PMOS in 20 um fingers as in the plan's first cut.
-Switch("sg13_lv_pmos", 9000, 450, "M3,M4", name="hs_switch").write(sys.argv[1])
+# The high-side switch at the width of the bridge sizing, in 20 um fingers.
+width = bridge.DRAWN_WIDTHS[0]
+Switch("sg13_lv_pmos", width, round(width / bridge.Design().finger_width), "M3,M4", name="hs_switch").write(sys.argv[1])

@@ -1,6 +1,8 @@
 import sys
 
 from plugrid.prims.switch import Switch
+from plugrid.sizing import bridge
 
-# Low-side switch, 2000 um of NMOS in 20 um fingers as in the plan's first cut.
-Switch("sg13_lv_nmos", 2000, 100, "M3,M4", name="ls_switch").write(sys.argv[1])
+# The low-side switch at the width of the bridge sizing, in 20 um fingers.
+width = bridge.DRAWN_WIDTHS[1]
+Switch("sg13_lv_nmos", width, round(width / bridge.Design().finger_width), "M3,M4", name="ls_switch").write(sys.argv[1])

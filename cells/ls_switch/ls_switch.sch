@@ -10,8 +10,8 @@ N 20 30 20 60 {lab=S}
 N 20 0 60 0 {lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=2000u
-ng=100
+w=2080u
+ng=104
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

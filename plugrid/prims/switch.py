@@ -2,11 +2,9 @@
 import math
 from pathlib import Path
 
-import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.grid import CircularMapping, OneDimGrid, RoutingGrid
 
-from plugrid.prims.base import PrimitiveError, technology, write_gds
+from plugrid.prims.base import PrimitiveError, technology, track_grid, write_gds
 from plugrid.tech import kit
 
 STRAP_ORDER = ["Metal3", "Metal4", "Metal5"]
@@ -102,21 +100,6 @@ class Switch:
                 best = (aspect, rows)
         return best[1]
 
-    # GRIDS
-    def strap_grid(self, base_name, name, xs, ys, vwidth, hwidth, vextension, hextension):
-        base = self.tech.tech_grids[base_name]
-        span_x = int(max(xs)) + 1 if len(xs) else 1
-        span_y = int(max(ys)) + 1 if len(ys) else 1
-        return RoutingGrid(
-            name=name,
-            vgrid=OneDimGrid(name=name + "_v", scope=[0, span_x], elements=np.array(xs, dtype=int)),
-            hgrid=OneDimGrid(name=name + "_h", scope=[0, span_y], elements=np.array(ys, dtype=int)),
-            vwidth=CircularMapping([vwidth]), hwidth=CircularMapping([hwidth]),
-            vextension=CircularMapping([vextension]), hextension=CircularMapping([hextension]),
-            vextension0=CircularMapping([vextension]), hextension0=CircularMapping([hextension]),
-            vlayer=base.vlayer, hlayer=base.hlayer, pin_vlayer=base.pin_vlayer, pin_hlayer=base.pin_hlayer,
-            viamap=base.viamap, primary_grid=base.primary_grid, xcolor=base.xcolor, ycolor=base.ycolor)
-
     # PLACEMENT AND ROUTING
     def place(self, grid=None):
         tech = self.tech
@@ -202,7 +185,7 @@ class Switch:
         columns = [column_offset + j * pitch for j in range(2 * units + 1)]
         column_net = ["S" if j % 2 == 0 else "D" for j in range(len(columns))]
         tracks, track_net = self.band_tracks(row_y)
-        grid12 = self.strap_grid("routing_12", "bands12", columns, tracks, 160, strap, 0, strap // 2)
+        grid12 = track_grid(self.tech, "routing_12", "bands12", columns, tracks, 160, strap, 0, strap // 2)
         for index, y in enumerate(tracks):
             design.route(grid=grid12, mn=[[0, index], [len(columns) - 1, index]])
             vias = [[j, index] for j in range(len(columns)) if column_net[j] == track_net[index]]
@@ -214,7 +197,7 @@ class Switch:
             if layer_name in ("Metal3", "Metal5"):
                 xs, xnet = stripe_xs, stripe_net
                 ys, ynet = layers[below]
-                grid = self.strap_grid(VIA_OF[layer_name], "mesh" + layer_name, xs, ys, strap, strap, strap // 2, 0)
+                grid = track_grid(self.tech, VIA_OF[layer_name], "mesh" + layer_name, xs, ys, strap, strap, strap // 2, 0)
                 for index in range(len(xs)):
                     design.route(grid=grid, mn=[[index, 0], [index, len(ys) - 1]])
                 vias = [[i, j] for i in range(len(xs)) for j in range(len(ys)) if xnet[i] == ynet[j]]
@@ -223,7 +206,7 @@ class Switch:
             else:
                 xs, xnet = layers[below]
                 ys, ynet = tracks, track_net
-                grid = self.strap_grid(VIA_OF[layer_name], "mesh" + layer_name, xs, ys, strap, strap, 0, strap // 2)
+                grid = track_grid(self.tech, VIA_OF[layer_name], "mesh" + layer_name, xs, ys, strap, strap, 0, strap // 2)
                 for index in range(len(ys)):
                     design.route(grid=grid, mn=[[0, index], [len(xs) - 1, index]])
                 vias = [[i, j] for i in range(len(xs)) for j in range(len(ys)) if xnet[i] == ynet[j]]
