@@ -1,0 +1,232 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+from plugrid.prims.assembly import Assembly
+from plugrid.prims.driver import Driver
+from plugrid.prims.switch import Switch
+from plugrid.sizing import bridge, devices
+
+# FLOORPLAN (nm)
+# The low side sits at the origin and the high side above it, left aligned, each with its driver
+# to its left. Further left run the supply spines on TopMetal1, then the dead-time cell.
+# Metal5 and TopMetal1 repeat every Metal4 band of the switches, and three TopMetal2 straps cross
+# them: VIN over the high side and VSS over the low side in one column, and LX beside them over both.
+HIGH_SIDE_Y = 49000
+DRIVER_GAP = 2500
+DRIVER_RISE = 5000
+# TopMetal1 keeps 1.64 um from its neighbours where the bands below keep 0.48 um.
+TOP_BAND_INSET = 580
+STRAP_WIDTH = 11000
+STRAP_SPACE = 5000
+STRAP_GAP = 2000
+SPINE_WIDTH = 4000
+SPINE_SPACE = 2000
+SPINE_GAP = 6000
+DEADTIME_GAP = 6000
+DEADTIME_Y = 10000
+# The high-side input climbs on Metal3 this far left of its driver; the low-side one runs on Metal2.
+INPUT_CLIMB = 3000
+WIRE = 400
+
+
+class Deadtime:
+    """The dead-time cell, drawn by its own layout script, as a part of the bridge."""
+    name = "deadtime"
+
+    def write(self, gds):
+        path = Path(__file__).resolve().parent.parent / "deadtime" / "layout.py"
+        spec = importlib.util.spec_from_file_location("deadtime_layout", path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module.build(gds).write(gds)
+
+
+def bands(switch, x, y):
+    """The Metal2 and Metal4 bands of a placed switch, merged from its tracks, as (net, box)."""
+    half = switch.strap_pitch // 2
+    left = switch.stripe_xs[0] - half + x
+    right = switch.stripe_xs[-1] + half + x
+    found = []
+    start = 0
+    for index in range(1, len(switch.tracks) + 1):
+        if (index == len(switch.tracks) or switch.track_net[index] != switch.track_net[start]
+                or switch.tracks[index] - switch.tracks[index - 1] != switch.strap_pitch):
+            box = (left, switch.tracks[start] - half + y, right, switch.tracks[index - 1] + half + y)
+            found.append((switch.track_net[start], box))
+            start = index
+    return found
+
+
+def overlap(a, b):
+    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+
+
+def top_band(box):
+    return (box[0], box[1] + TOP_BAND_INSET, box[2], box[3] - TOP_BAND_INSET)
+
+
+class Bridge:
+    def __init__(self, folder):
+        self.cell = Assembly("bridge", Path(folder) / "bridge_parts")
+        table = devices.load()
+        high_width, low_width = bridge.DRAWN_WIDTHS
+        fingers = bridge.Design().finger_width
+        self.switches = {
+            "high": Switch("sg13_lv_pmos", high_width, round(high_width / fingers), "M3,M4", name="hs_switch"),
+            "low": Switch("sg13_lv_nmos", low_width, round(low_width / fingers), "M3,M4", name="ls_switch"),
+        }
+        chains = bridge.drivers(high_width, low_width, table, bridge.Design())
+        self.drivers = {"high": Driver.from_chain(chains[0], name="driver_hs"),
+                        "low": Driver.from_chain(chains[1], name="driver_ls")}
+        self.supply = {"high": "VIN", "low": "VSS"}
+        self.origin = {"high": HIGH_SIDE_Y, "low": 0}
+
+    def build(self):
+        cell = self.cell
+        for side, switch in self.switches.items():
+            switch.place()
+            cell.add(switch, 0, self.origin[side])
+        self.bands = {side: bands(switch, 0, self.origin[side]) for side, switch in self.switches.items()}
+        self.power()
+        self.bulk_ties()
+        self.gate_drivers()
+        self.place_deadtime()
+        self.spines()
+        self.inputs()
+        return cell
+
+    # POWER PATH
+    def power(self):
+        cell = self.cell
+        low_top = max(box[3] for _, box in self.bands["low"])
+        high_bottom = min(box[1] for _, box in self.bands["high"])
+        middle = (low_top + high_bottom) // 2
+        supply_x = (0, STRAP_WIDTH)
+        lx_x = (supply_x[1] + STRAP_SPACE, supply_x[1] + STRAP_SPACE + STRAP_WIDTH)
+        bottom = min(box[1] for _, box in self.bands["low"])
+        top = max(box[3] for _, box in self.bands["high"])
+        self.straps = {
+            "VIN": (supply_x[0], middle + STRAP_GAP // 2, supply_x[1], top),
+            "VSS": (supply_x[0], bottom, supply_x[1], middle - STRAP_GAP // 2),
+            "LX": (lx_x[0], bottom, lx_x[1], top),
+        }
+        for net, box in self.straps.items():
+            cell.label(net, "TopMetal2", *box)
+        # Only one switch conducts at a time, so LX is checked on each side of this line alone.
+        self.middle = middle
+        for side, found in self.bands.items():
+            for band_net, box in found:
+                cell.vias("Via4", *box)
+                band = top_band(box)
+                cell.vias("TopVia1", *band)
+                net = "LX" if band_net == "D" else self.supply[side]
+                cell.vias("TopVia2", *overlap(band, self.straps[net]))
+
+    def bulk_ties(self):
+        """The high side's NWell ties on VIN and the low side's substrate ties on VSS, from their source bands."""
+        for side, switch in self.switches.items():
+            y = self.origin[side]
+            spine = (switch.row_width + 400, switch.row_width + 1400)
+            for band_net, box in self.bands[side]:
+                if band_net != "S":
+                    continue
+                self.cell.box("Metal2", box[2], box[1], spine[1], box[3])
+                self.cell.vias("Via1", spine[0], box[1], spine[1], box[3])
+
+    # GATE DRIVERS
+    def gate_drivers(self):
+        """Each driver left of its switch, its output strap joined to the switch's gate spine on Metal2."""
+        cell = self.cell
+        self.driver_parts = {}
+        for side, driver in self.drivers.items():
+            driver.place()
+            loaded = cell.load(driver)
+            box = loaded.bbox()
+            spine_left, spine_right = -1400, -400
+            part = cell.place(driver, spine_left - DRIVER_GAP - box.right, self.origin[side] + DRIVER_RISE)
+            self.driver_parts[side] = part
+            out = part.port("OUT")
+            switch = self.switches[side]
+            spine = (spine_left, self.origin[side] + switch.row_y[0] - 480,
+                     spine_right, self.origin[side] + switch.row_y[-1] + switch.finger + 480)
+            cell.box("Metal2", out[0], out[1], spine_right, out[3])
+            cell.vias("Via1", *spine)
+
+    # SUPPLY SPINES
+    def spines(self):
+        """VIN and VSS spines on TopMetal1 left of the drivers, fed by a source band of each switch."""
+        cell = self.cell
+        left = min(part.box.left for part in self.driver_parts.values()) - SPINE_GAP
+        self.spine_x = {"VIN": (left - SPINE_WIDTH, left),
+                        "VSS": (left - 2 * SPINE_WIDTH - SPINE_SPACE, left - SPINE_WIDTH - SPINE_SPACE)}
+        # The high side's topmost source band and the low side's lowest one reach out to their spine.
+        feeds = {"VIN": max((box for net, box in self.bands["high"] if net == "S"), key=lambda b: b[3]),
+                 "VSS": min((box for net, box in self.bands["low"] if net == "S"), key=lambda b: b[1])}
+        parts = list(self.driver_parts.values()) + [self.deadtime]
+        rails = {"VIN": [part.port("VDD") for part in parts], "VSS": [part.port("VSS") for part in parts]}
+        for net, (x0, x1) in self.spine_x.items():
+            feed = top_band(feeds[net])
+            cell.box("TopMetal1", x0, feed[1], feed[0], feed[3])
+            low = min([feed[1]] + [rail[1] for rail in rails[net]])
+            high = max([feed[3]] + [rail[3] for rail in rails[net]])
+            cell.box("TopMetal1", x0, low, x1, high)
+            for rail in rails[net]:
+                if rail[0] >= x1:
+                    cell.box("Metal1", x0, rail[1], rail[0], rail[3])
+                else:
+                    cell.box("Metal1", rail[2], rail[1], x1, rail[3])
+                # A square stack keeps the via count, and so the share that the check gives this
+                # branch of the supply, to what its metal carries.
+                centre = (x0 + x1) // 2
+                height = rail[3] - rail[1]
+                cell.stack("Metal1", "TopMetal1", centre - height // 2, rail[1], centre + height // 2, rail[3])
+
+    # DEAD-TIME CELL
+    def place_deadtime(self):
+        """The dead-time cell left of the supply spines, its inputs on the bridge's PWM and EN ports."""
+        cell = self.cell
+        self.deadtime_part = Deadtime()
+        loaded = cell.load(self.deadtime_part)
+        left = min(part.box.left for part in self.driver_parts.values()) - SPINE_GAP
+        spines_left = left - 2 * SPINE_WIDTH - SPINE_SPACE
+        self.deadtime = cell.place(self.deadtime_part, spines_left - DEADTIME_GAP - loaded.bbox().right, DEADTIME_Y)
+        for name in ("PWM", "EN"):
+            port = self.deadtime.port(name)
+            cell.label(name, "Metal2", *port)
+
+    def inputs(self):
+        """The dead-time outputs to the driver inputs: HS on Metal3 up to the high side, LS on Metal2."""
+        cell = self.cell
+        half = WIRE // 2
+        for side, name, layer in (("high", "HS", "Metal3"), ("low", "LS", "Metal2")):
+            start = self.deadtime.port(name)
+            target = self.driver_parts[side].port("IN")
+            y0 = (start[1] + start[3]) // 2
+            x_end = (target[0] + target[2]) // 2
+            y_end = (target[1] + target[3]) // 2
+            climb = self.driver_parts[side].box.left - INPUT_CLIMB if side == "high" else x_end
+            if layer == "Metal2":
+                cell.stack("Metal2", "Metal3", start[0], y0 - half, start[2], y0 + half)
+            cell.box(layer, start[0], y0 - half, climb + half, y0 + half)
+            cell.box(layer, climb - half, min(y0, y_end) - half, climb + half, max(y0, y_end) + half)
+            cell.box(layer, climb - half, y_end - half, x_end + half, y_end + half)
+            cell.stack("Metal1", layer, x_end - half, y_end - half, x_end + half, y_end + half)
+
+
+def windows(bridge_cell):
+    """The power-path windows in um of each net: the switch that carries it, with its straps."""
+    extent = bridge_cell.cell.top.bbox()
+    left, right, bottom, top = extent.left, extent.right, extent.bottom, extent.top
+    high = (left, bridge_cell.middle, right, top)
+    low = (left, bottom, right, bridge_cell.middle)
+    um = lambda box: ",".join("%g" % (v / 1000) for v in box)
+    return {"VIN": [um(high)], "LX": [um(high), um(low)], "VSS": [um(low)]}
+
+
+def build(path):
+    return Bridge(Path(path).parent).build()
+
+
+if __name__ == "__main__":
+    build(sys.argv[1]).write(sys.argv[1])

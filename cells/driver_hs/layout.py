@@ -1,0 +1,8 @@
+import sys
+
+from plugrid.prims.driver import Driver
+from plugrid.sizing import bridge, devices
+
+# The high-side gate driver, sized by the bridge sizing for the drawn switch widths.
+chain = bridge.drivers(*bridge.DRAWN_WIDTHS, devices.load(), bridge.Design())[0]
+Driver.from_chain(chain, name="driver_hs").write(sys.argv[1])
