@@ -6,17 +6,21 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize cells]'
 
-CELLS := hs_switch ls_switch
+CELLS := hs_switch ls_switch driver_hs driver_ls deadtime bridge
+# The cells signed off on the project's extracted netlist (doc/extraction.rst).
+SWITCHES := hs_switch ls_switch
+MERGED := $(SWITCHES) bridge
 EXAMPLE := switch_nmos_4000u_200
 SOURCES := $(shell find plugrid -name '*.py') plugrid/tech/sg13g2_templates.yaml plugrid/tech/sg13g2_grids.yaml
 TEMPLATE_GDS := build/templates/sg13g2_templates.gds
 
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 CELL_NETLISTS := $(CELLS:%=build/netlists/%.spice)
-CELL_MAGIC := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/extracted_rc/%.spice)
-CELL_EXTRACTED := $(CELLS:%=build/merged/%.spice)
+CELL_MAGIC := $(MERGED:%=build/extracted/%.spice) $(MERGED:%=build/extracted_rc/%.spice)
+CELL_EXTRACTED := $(MERGED:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
 .PHONY: all templates build buck_phase test budget devices inductor sizing clean
@@ -46,13 +50,16 @@ build/gds/%.gds: cells/%/layout.py $(SOURCES) $(TEMPLATE_GDS) $(INSTALLED)
 # Magic's netlists with parasitics "c" and "rc", each cell with its own log folder so that
 # parallel jobs keep apart, then the project's netlist that buck_phase.toml signs off.
 build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice
-	signoff extract signoff/switches_magic.toml --out build/extract/$*/c $*
+	signoff extract signoff/extract_magic.toml --out build/extract/$*/c $*
 
 build/extracted_rc/%.spice: build/gds/%.gds build/netlists/%.spice
-	signoff extract signoff/switches_magic.toml -D parasitics=rc --to build/extracted_rc --out build/extract/$*/rc $*
+	signoff extract signoff/extract_magic.toml -D parasitics=rc --to build/extracted_rc --out build/extract/$*/rc $*
 
 build/merged/%.spice: build/extracted/%.spice build/extracted_rc/%.spice $(SOURCES)
 	$(PYTHON) -m plugrid.sim.extracted build/extracted/$*.spice --rc build/extracted_rc/$*.spice -o $@
+
+# The bridge's netlist holds the subcircuits of every cell it places.
+build/netlists/bridge.spice: $(wildcard cells/*/*.sch cells/*/*.sym)
 
 .SECONDEXPANSION:
 build/netlists/%.spice: cells/$$*/$$*.sch
@@ -77,12 +84,12 @@ test: build
 
 # MEASUREMENTS
 budget: build
-	for cell in $(CELLS); do \
+	for cell in $(SWITCHES); do \
 	  $(PYTHON) -m plugrid.sim.extracted build/extracted/$$cell.spice -o build/budget/fingers_merged/$$cell.spice || exit 1; \
 	done
 	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt --netlists unmerged=build/extracted \
 	  fingers_merged=build/budget/fingers_merged merged=build/merged schematic=build/netlists
-	$(PYTHON) -m plugrid.sim.switch_bench $(CELLS) --report build/budget/switch_bench.txt
+	$(PYTHON) -m plugrid.sim.switch_bench $(SWITCHES) --report build/budget/switch_bench.txt
 
 # SIZING
 # The device table, the inductor ladder and the sizing report are committed; these remake them.

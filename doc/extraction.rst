@@ -20,7 +20,7 @@ How it is made
      - command
      - writes
    * - Magic with parasitics "c"
-     - ``signoff extract signoff/switches_magic.toml``
+     - ``signoff extract signoff/extract_magic.toml``
      - ``build/extracted/CELL.spice``
    * - Magic with parasitics "rc"
      - the same with ``-D parasitics=rc --to build/extracted_rc``
@@ -29,7 +29,7 @@ How it is made
      - ``python -m plugrid.sim.extracted``
      - ``build/merged/CELL.spice``
 
-``signoff/switches_magic.toml`` exists only for these extractions. ``buck_phase.toml`` cannot
+``signoff/extract_magic.toml`` exists only for these extractions. ``buck_phase.toml`` cannot
 serve, because signoff refuses to extract a cell whose ``extracted =`` file does not exist yet.
 Each extraction has its own log folder under ``build/extract/`` so that parallel make jobs keep
 apart.

@@ -18,13 +18,13 @@ def test_build_never_starts_signoff_run():
     assert "cells/hs_switch/layout.py" in recipe and "xschem" in recipe
     # build may extract, which runs Magic and netgen, but never a whole sign-off.
     signoff = [line for line in recipe.splitlines() if line.startswith("signoff")]
-    assert signoff and all(line.startswith("signoff extract signoff/switches_magic.toml") for line in signoff)
+    assert signoff and all(line.startswith("signoff extract signoff/extract_magic.toml") for line in signoff)
     assert "plugrid.sim.extracted" in recipe
 
 
-def test_build_extracts_both_switches_c_and_rc():
+def test_build_extracts_the_switches_and_the_bridge_c_and_rc():
     recipe = dry_run("build")
-    for cell in ("hs_switch", "ls_switch"):
+    for cell in ("hs_switch", "ls_switch", "bridge"):
         assert "--out build/extract/%s/c %s" % (cell, cell) in recipe
         assert "-D parasitics=rc --to build/extracted_rc --out build/extract/%s/rc %s" % (cell, cell) in recipe
 
