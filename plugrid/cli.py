@@ -10,7 +10,8 @@ from plugrid.tech import kit
 def prim_switch(args):
     from plugrid.prims.switch import Switch
 
-    switch = Switch(args.dev, args.wtotal, args.fingers, args.straps, name=args.name, rows=args.rows)
+    switch = Switch(args.dev, args.wtotal, args.fingers, args.straps, name=args.name, rows=args.rows,
+                    paired=args.paired)
     output = Path(args.output)
     spice = Path(args.spice) if args.spice else output.with_suffix(".spice")
     try:
@@ -64,6 +65,7 @@ def parser():
     switch.add_argument("--fingers", required=True, help="finger count, even")
     switch.add_argument("--straps", default="M3,M4", help="strap layers from M3 up, such as M3,M4")
     switch.add_argument("--rows", type=int, default=None, help="row count (default: squarest)")
+    switch.add_argument("--paired", action="store_true", help="bands in pairs, S D D S, for wide upper metals")
     switch.add_argument("--name", default=None, help="cell name")
     switch.add_argument("--spice", default=None, help="netlist path (default: the GDS path with .spice)")
     switch.add_argument("-o", "--output", required=True, help="GDS path")

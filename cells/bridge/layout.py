@@ -66,6 +66,19 @@ def top_band(box):
     return (box[0], box[1] + TOP_BAND_INSET, box[2], box[3] - TOP_BAND_INSET)
 
 
+def groups(found):
+    """Neighbouring bands of one net, bottom up, as (net, bands, TopMetal1 box over all of them)."""
+    found = sorted(found, key=lambda item: item[1][1])
+    merged = []
+    for net, box in found:
+        if merged and merged[-1][0] == net:
+            merged[-1][1].append(box)
+        else:
+            merged.append((net, [box]))
+    return [(net, boxes, top_band((min(b[0] for b in boxes), boxes[0][1], max(b[2] for b in boxes), boxes[-1][3])))
+            for net, boxes in merged]
+
+
 class Bridge:
     def __init__(self, folder):
         self.cell = Assembly("bridge", Path(folder) / "bridge_parts")
@@ -73,8 +86,10 @@ class Bridge:
         high_width, low_width = bridge.DRAWN_WIDTHS
         fingers = bridge.Design().finger_width
         self.switches = {
-            "high": Switch("sg13_lv_pmos", high_width, round(high_width / fingers), "M3,M4", name="hs_switch"),
-            "low": Switch("sg13_lv_nmos", low_width, round(low_width / fingers), "M3,M4", name="ls_switch"),
+            "high": Switch("sg13_lv_pmos", high_width, round(high_width / fingers), "M3,M4", name="hs_switch",
+                           paired=True),
+            "low": Switch("sg13_lv_nmos", low_width, round(low_width / fingers), "M3,M4", name="ls_switch",
+                          paired=True),
         }
         chains = bridge.drivers(high_width, low_width, table, bridge.Design())
         self.drivers = {"high": Driver.from_chain(chains[0], name="driver_hs"),
@@ -116,10 +131,11 @@ class Bridge:
         # Only one switch conducts at a time, so LX is checked on each side of this line alone.
         self.middle = middle
         for side, found in self.bands.items():
-            for band_net, box in found:
-                cell.vias("Via4", *box)
-                band = top_band(box)
-                cell.vias("TopVia1", *band)
+            for band_net, boxes, band in groups(found):
+                cell.box("TopMetal1", *band)
+                for box in boxes:
+                    cell.vias("Via4", *box)
+                    cell.vias("TopVia1", box[0], max(box[1], band[1]), box[2], min(box[3], band[3]))
                 net = "LX" if band_net == "D" else self.supply[side]
                 cell.vias("TopVia2", *overlap(band, self.straps[net]))
 

@@ -49,8 +49,9 @@ def parse_straps(straps):
 class Switch:
     """A power MOS of wtotal um in equal fingers, with taps and straps joining every source and drain."""
 
-    def __init__(self, dev, wtotal, fingers, straps="M3,M4", name=None, rows=None, tech=None):
+    def __init__(self, dev, wtotal, fingers, straps="M3,M4", name=None, rows=None, tech=None, paired=False):
         self.tech = tech or technology()
+        self.paired = bool(paired)
         self.dev = dev
         self.family = kit.device_check(dev)
         try:
@@ -242,7 +243,12 @@ class Switch:
         return (x0, edge + near, x1, edge + far)
 
     def band_tracks(self, row_y):
-        """Horizontal strap tracks of every row, grouped in bands of alternating source and drain."""
+        """Horizontal strap tracks of every row, grouped in bands of source and drain.
+
+        The bands alternate one by one, or with paired set as S D D S, where the two drain bands
+        join across their gap and each source band faces the next row's, so that the metals above
+        can cover two bands at once.
+        """
         strap = self.strap_pitch
         count = self.finger // strap
         bands = 2 * max(1, int(round(self.finger / 10000.0)))
@@ -252,13 +258,20 @@ class Switch:
         used = bands * per_band + bands - 1
         offset = (self.finger - used * strap) // 2
         offset -= offset % self.tech.grid
+
+        def net(band):
+            if self.paired:
+                return "S" if band % 4 in (0, 3) else "D"
+            return "S" if band % 2 == 0 else "D"
+
         tracks, nets = [], []
         for y in row_y:
             for band in range(bands):
-                for k in range(per_band):
+                joined = band + 1 < bands and net(band + 1) == net(band)
+                for k in range(per_band + (1 if joined else 0)):
                     index = band * (per_band + 1) + k
                     tracks.append(y + offset + strap // 2 + index * strap)
-                    nets.append("S" if band % 2 == 0 else "D")
+                    nets.append(net(band))
         return tracks, nets
 
     def stripe_tracks(self, row_width, strap):
