@@ -138,7 +138,7 @@ def test_row_bridges_wells_only_closer_than_nw_b_over_their_common_height(tmp_pa
 def test_row_refuses_a_second_part_of_one_key_a_part_without_rail_and_a_row_without_vdd(tmp_path):
     cell = Assembly("row", tmp_path)
     row = Row(cell, 0)
-    load = RcLoad("rppd_4u2")
+    load = RcLoad("rppd_3u15")
     row.add("P", load, 0)
     with pytest.raises(PrimitiveError, match="twice"):
         row.add("P", load, 9000)

@@ -390,7 +390,7 @@ C {lab_pin.sym} 1380 480 0 0 {name=l164 sig_type=std_logic lab=delay2_c}
 C {lab_pin.sym} 1420 480 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R1
 w=0.5e-6
-l=4.2e-6
+l=3.15e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -401,7 +401,7 @@ C {lab_pin.sym} 0 770 0 0 {name=l167 sig_type=std_logic lab=delay1_r}
 C {lab_pin.sym} 0 830 0 0 {name=l168 sig_type=std_logic lab=delay1_c}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R2
 w=0.5e-6
-l=4.8e-6
+l=6.75e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -9,7 +9,7 @@ from plugrid.prims.row import RcLoad, Row, drop, wire
 
 # DELAY ELEMENTS
 # R1 and R2 into the moscaps set the dead time; extraction retunes the rppd lengths here.
-RESISTORS = {"R1": "rppd_4u2", "R2": "rppd_4u8"}
+RESISTORS = {"R1": "rppd_3u15", "R2": "rppd_6u75"}
 CAPACITOR = "moscap"
 
 # FLOORPLAN (nm)
@@ -29,7 +29,7 @@ FAST_CROSSING = 800
 DELAY2_CROSSING = -1000
 ENABLE_ENTRY = -6000
 LS_TRACK = -9500
-LOW_B_TRACK = -13000
+LOW_B_TRACK = -13500
 HS_TRACK = -14500
 
 # LEFT AND RIGHT ENDS (nm)
