@@ -23,7 +23,7 @@ CELL_MAGIC := $(MERGED:%=build/extracted/%.spice) $(MERGED:%=build/extracted_rc/
 CELL_EXTRACTED := $(MERGED:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
-.PHONY: all templates build buck_phase test budget devices inductor sizing clean
+.PHONY: all templates build buck_phase test budget bridge_bench devices inductor sizing clean
 
 all: build
 
@@ -90,6 +90,12 @@ budget: build
 	$(PYTHON) -m plugrid.sim.cost --report build/budget/cost.txt --netlists unmerged=build/extracted \
 	  fingers_merged=build/budget/fingers_merged merged=build/merged schematic=build/netlists
 	$(PYTHON) -m plugrid.sim.switch_bench $(SWITCHES) --report build/budget/switch_bench.txt
+
+# The bridge benches on the project's extracted bridge at the five corners, and its dead time at the
+# skewed sf and fs corners, which the limits file leaves out.
+bridge_bench: build
+	$(PYTHON) -m plugrid.sim.bridge_bench --netlist build/merged/bridge.spice \
+	  --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --skewed --cost --folder build/bridge_bench --report build/bridge_bench/report.txt
 
 # SIZING
 # The device table, the inductor ladder and the sizing report are committed; these remake them.

@@ -1,6 +1,109 @@
 Bridge
 ======
 
+The cell ``bridge`` is the converter's power stage. It holds the high-side switch, the low-side
+switch, a tapered driver for each gate and the dead-time cell, and it is signed off on the project's
+extracted netlist like the switches (see the note on extracted netlists).
+
+.. list-table:: Ports, in the order of the schematic
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VIN
+     - 1.2 V rail, source and well of the high side, supply of both drivers and the dead-time cell
+   * - VSS
+     - ground, source and substrate of the low side
+   * - LX
+     - switch node, both drains
+   * - PWM
+     - high turns the high side on
+   * - EN
+     - low holds both switches off, with LX at high impedance
+
+Design
+------
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - cell
+     - contents
+   * - hs_switch
+     - sg13_lv_pmos, 6840 um in 342 fingers of 20 um, three rows
+   * - ls_switch
+     - sg13_lv_nmos, 2080 um in 104 fingers of 20 um, two rows
+   * - driver_hs
+     - six inverters, NMOS 2, 6, 20, 60, 200 and 660 um, each PMOS twice its NMOS
+   * - driver_ls
+     - five inverters, NMOS 2, 6, 20, 70 and 240 um, each PMOS twice its NMOS
+   * - deadtime
+     - the non-overlap logic with two rppd and MOS-gate delay elements
+
+The switch widths are the bridge sizing's optimum (see the sizing note). The drivers come from its
+driver model: a 2 um first stage, the smallest template unit, and the taper that the stage count
+gives, 3.20 for the high side and 3.29 for the low side, drawn by the Driver primitive's width rule.
+The stage counts are fixed at six and five. The high-side chain then does not invert, since the
+PMOS switch is on with its gate low, and the low-side chain does.
+
+The dead-time cell ANDs PWM with EN, then makes a fast copy of it through two inverters and two
+delayed copies through an inverter, an rppd bar into a 4 um2 NMOS gate, and a second inverter. The
+high side turns on when both the fast and the first delayed copy are high (a NAND2 into the
+non-inverting chain). The low side turns on when both the fast and the second delayed copy are low
+and EN is high (a NOR2 and a NAND2 into the inverting chain). Each switch therefore turns off
+through the fast path and on through its delay. Both paths pass the same sequence of rising and
+falling edges through the same number of stages, seven from the cell's input to each gate, so a
+skew between NMOS and PMOS moves both paths alike.
+
+The delay is an rppd resistor into a MOS gate because that product hardly moves with the corner.
+The rppd sheet rises by 11% at the wcs corner while the NMOS gate charge per area falls by 10% at ss,
+so their product stays within 1%, where a chain of inverters slows by 36% at ss_hot (a probe of a
+fan-out-of-four chain at the five corners). Before extraction the schematic gave 150 ps with bars
+of 4.2 and 4.8 um. The extracted bridge gave 179 and 103 ps, because the wiring of the high side's
+gate slows that path in both directions, so the bars were set to 3.15 um (rising edge) and 6.75 um
+(falling edge) on the extracted netlist.
+
+Layout
+~~~~~~
+
+The low side sits at the origin and the high side above it, left aligned. Each driver sits left of
+its switch, and its output strap joins the switch's gate spine through a Metal2 block, with a
+Metal2 strap and Via1 along the whole spine. Further left run two TopMetal1 supply spines, VIN and
+VSS, each fed by one source band of its switch, with a square via stack down to every Metal1 rail.
+The dead-time cell sits left of the spines; its HS output climbs on Metal3 to the high-side
+driver and its LS output runs on Metal2 to the low-side driver. The cell is 186 by 120 um,
+22,342 um2 (sign-off's area figure), inside the plan's 30,000 um2 for the bridge.
+
+The switches are drawn with their bands in pairs, S D D S, so that the two drain bands of a row join
+and each row's last source band faces the next row's first. Over every Metal4 band a Metal5 band
+sits on a full Via4 array, and TopMetal1 covers each group of neighbouring bands of one net,
+1.64 um clear of its neighbours. Three TopMetal2 straps, 11 um wide, cross the TopMetal1 bands: VIN
+over the high side and VSS over the low side in one column, and LX beside them over both. Each
+strap is a port. The well taps of the high side and the substrate taps of the low side reach their
+source bands through a Metal2 extension and Via1 on the tap spine.
+
+Power path
+~~~~~~~~~~
+
+The project's power-path check (see the note on it) reads the straps and via arrays of VIN, LX and
+VSS at 165 mA. LX is checked twice, once with the high side and once with the low side, because
+only one switch conducts at a time. Each window starts 2 um left of the switches, so the supply
+branches of the drivers and the dead-time cell, which carry microamperes on average, stay out of
+the via shares. ``tests/test_bridge.py`` runs it on a freshly drawn bridge, and every layer passes.
+The tightest items are the TopMetal2 straps (176 mA against 165 mA), the TopMetal1 band that also
+feeds the VSS spine (47.4 mA against 41.3 mA) and the low side's Metal2 source bands (8.6 mA against
+7.1 mA).
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/buck_phase.toml`` (2026-12-19) passes drc, lvs and pex for hs_switch,
+ls_switch, driver_hs, driver_ls, deadtime and bridge. LVS of the bridge matches 58 devices and 5
+ports. The fault ``driver_short``, a Metal1 short from the first drain column of the high-side
+driver's last stage to that stage's gate bar, added to the built GDS by ``tests/faults/driver_short.py``,
+fails lvs as it must. Two project rows, ``bridge_deadtime_rise`` and ``bridge_deadtime_fall``, hold
+the dead time between 0 and 200 ps at every corner, which makes sign-off run the bridge bench.
+
 Benches
 -------
 
@@ -106,3 +209,220 @@ the schematic with a run at a 2 ps maximum step and reltol 1e-4. The sharp dip o
 time is the slowest figure to converge, so the maximum step is set by lx_min_v and stress_v. The
 report gives the cost of the switching deck in wall seconds per simulated microsecond on one core,
 ngspice's start included.
+
+Figures
+-------
+
+``make bridge_bench`` (2026-12-20 00:02 UTC, the extracted netlist ``build/merged/bridge.spice``)
+gave these figures. The skewed corners run the dead times only.
+
+.. list-table:: Bridge figures at the five corners
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - deadtime_rise_ps
+     - 147.1
+     - 182.0
+     - 165.3
+     - 134.4
+     - 123.0
+   * - deadtime_fall_ps
+     - 150.0
+     - 174.9
+     - 170.3
+     - 126.7
+     - 126.9
+   * - ron_high_mohm
+     - 481.0
+     - 551.8
+     - 607.6
+     - 374.1
+     - 405.8
+   * - ron_low_mohm
+     - 512.5
+     - 515.6
+     - 590.2
+     - 468.3
+     - 537.5
+   * - gate_charge_pc
+     - 25.99
+     - 23.24
+     - 23.37
+     - 30.21
+     - 32.78
+   * - powerdown_ua
+     - 0.174
+     - 0.014
+     - 0.231
+     - 0.179
+     - 10.69
+   * - stress_v
+     - 1.698
+     - 1.774
+     - 1.680
+     - 1.726
+     - 1.649
+   * - vin_min_v, vin_max_v
+     - 1.110, 1.312
+     - 1.060, 1.235
+     - 1.055, 1.235
+     - 1.165, 1.389
+     - 1.160, 1.390
+   * - lx_min_v, lx_max_v
+     - -0.536, 1.213
+     - -0.618, 1.141
+     - -0.569, 1.138
+     - -0.512, 1.286
+     - -0.441, 1.285
+
+.. list-table:: Dead time at the skewed corners, ps
+   :header-rows: 1
+
+   * - corner
+     - rise
+     - fall
+   * - sf, 27 C, 1.2 V
+     - 135.8
+     - 151.7
+   * - sf, -40 C, 1.26 V
+     - 137.7
+     - 148.7
+   * - sf, 85 C, 1.14 V
+     - 134.4
+     - 157.4
+   * - fs, 27 C, 1.2 V
+     - 159.7
+     - 145.7
+   * - fs, -40 C, 1.26 V
+     - 159.7
+     - 143.6
+   * - fs, 85 C, 1.14 V
+     - 159.3
+     - 150.8
+
+The dead time is 147 and 150 ps at tt. It grows by at most 35 ps at ss (ss_cold, rising edge),
+inside the 50 ps allowed, and is at least 123 ps everywhere, the skewed corners included. The
+build before this one, of the same layout, gave 149 and 152 ps at tt. Magic's rc netlists of the
+two builds name and split the wiring nodes differently; which part of the extraction moved the dead
+time was not traced.
+
+The largest stress is always VDS of the high side while the low side's body diode holds LX below
+ground in the dead time. It reads 1.649 to 1.774 V, above the 1.65 V of the device_stress row at four
+corners. This bench drives LX with an ideal current of 100 mA average (peak 156 mA at 1.2 V), so
+the converter's steady bench, which carries that row, will see the same. The undershoot lasts as
+long as the falling dead time; the fix belongs to the converter work and is listed in
+``signoff/pending``.
+
+The power-down current is 10.7 uA at ff_hot with LX at 0 V. The sizing predicts 6.58 uA for the
+high side and 4.84 uA for the held drivers, 11.4 uA in all.
+
+The gate charge deck first moved LX in the middle of each dead time. Integrating the current of the
+LX source showed a net 4.5 pC per period at tt and 13.7 pC at ff_hot, where the high side still
+conducted while LX fell, and the figure read 31.3 and 44.3 pC. The deck now moves LX up as the low
+side's gate passes half the rail going down and has it down as that gate passes half the rail going
+up, a whole dead time after the high side's gate; any current of the low side while LX moves comes
+from the LX source, not from VIN.
+
+Comparison with the sizing
+--------------------------
+
+``tests/test_bridge_bench.py`` runs every deck at tt on the schematic and on the extracted netlist
+and compares them with the bridge sizing. The sizing's on-resistance is the device table's channel
+plus a wiring allowance of 30 mohm per switch, and its gate charge counts both switch gates and both
+chains' gates and drains.
+
+.. list-table:: tt, extracted bridge against the sizing (a 10% limit)
+   :header-rows: 1
+
+   * - figure
+     - bridge
+     - sizing
+     - difference
+   * - high side on-resistance, channel only (less the lumped wiring of 134 mohm)
+     - 347 mohm
+     - 355 mohm
+     - -2.3%
+   * - low side on-resistance, channel only (less 236 mohm)
+     - 276 mohm
+     - 287 mohm
+     - -3.9%
+   * - high side on-resistance
+     - 481 mohm
+     - 385 mohm
+     - +25%
+   * - low side on-resistance
+     - 512 mohm
+     - 317 mohm
+     - +61%
+   * - gate charge per period
+     - 26.0 pC
+     - 26.6 pC
+     - -2.2%
+
+The channel and the gate charge agree within 4%. The two whole on-resistances miss and stay in the
+tests as listed misses.
+
+- The wiring is 134 mohm in the high side and 236 mohm in the low side, against the 30 mohm that the
+  sizing allows. Magic's extraction rules count 9 ohm for each of Via1 to Via4, 2.2 ohm for TopVia1
+  and 1.1 ohm for TopVia2. The TopVia2 arrays of the narrow low side and the Via2 and Via3 arrays
+  under its Metal3 stripes take the largest shares. Pairing the bands took the wiring down from 176
+  and 284 mohm.
+- With the measured wiring the sizing finds no pair of widths that keeps the 0.06 duty margin at
+  ss_hot and 100 mA within the leakage budget. At the drawn widths the margin is 0.050 and the worst
+  efficiency at 60 mA is 83.5%, from the sizing code with each switch's table resistance raised by
+  its measured wiring. This stands in ``signoff/pending`` as ``plugrid:sizing:bridge_wiring``.
+
+Magic's full rc netlist
+-----------------------
+
+We ran the bench once at tt on Magic's rc netlist of the bridge, every finger its own device with
+its wiring resistors (``build/extracted_rc/bridge.spice`` of the build before the last, copied
+aside), with ``python -m plugrid.sim.bridge_bench --netlist ... --corners tt``. It took 11.6 minutes
+for the 40 ns switching deck alone, 17,380 s per simulated us, which is why sign-off runs the merged
+netlist.
+
+.. list-table:: tt, merged netlist of the same build against Magic's rc netlist
+   :header-rows: 1
+
+   * - figure
+     - merged
+     - rc
+   * - deadtime_rise_ps
+     - 149.3
+     - 165.7
+   * - deadtime_fall_ps
+     - 152.0
+     - 156.7
+   * - ron_high_mohm
+     - 481.0
+     - 488.1
+   * - ron_low_mohm
+     - 512.5
+     - 521.7
+   * - stress_v
+     - 1.698
+     - 1.674
+   * - powerdown_ua
+     - 0.174
+     - 0.174
+
+The on-resistances agree within 2%, as the switch benches found for the standalone switches. The
+rising dead time reads 16 ps (11%) longer on the rc netlist. The high side's gate net is a
+distributed line from the driver's drains to 342 gates, and the merged netlist reduces it to one
+resistor at each end of the net, a form that does not hold its timing exactly. The gate charge
+deck of that run still moved LX in the middle of the dead times, so its gate charge is not
+compared. ``signoff/pending`` keeps this as ``plugrid:check:merged_timing``.
+
+Cost
+----
+
+``make bridge_bench`` times 400 ns of the switching deck at tt on the merged netlist, one thread,
+after the corner runs, with nothing else running. The run of 2026-12-20 gave 93.1 s per simulated us
+at the bench's 10 ps maximum step and 40.0 s at the plan's budget step of 100 ps with trtol=1. The
+40 ns switching decks of the corner runs read 81 to 120 s per simulated us, ngspice's start
+included and three runs at a time.

@@ -107,8 +107,8 @@ parasitics "c"::
     signoff run build/scratch_deadtime/deadtime.toml --only drc,lvs -v
 
 DRC passed with no violation in the kit's decks, and LVS passed with 34 devices and 6 ports
-matching (30 MOSFETs, the two moscaps and the two rppd bars, whose lengths of 4.2 and 4.8 um fall in
-classes of their own). The verdict was SIGNOFF PARTIAL for the groups left out. Antenna and
+matching (30 MOSFETs, the two moscaps and the two rppd bars, whose lengths fall in classes of their
+own). The verdict was SIGNOFF PARTIAL for the groups left out. Antenna and
 density rules were not run.
 
 Magic's netlist with parasitics "c" came from::
@@ -117,6 +117,10 @@ Magic's netlist with parasitics "c" came from::
         --to build/scratch_deadtime/extracted --out build/scratch_deadtime/log
 
 The wiring capacitance of a net below is the sum of all its coupling capacitors in that netlist.
+It was taken from the first layout, with bars of 4.2 and 4.8 um. The dead time on the extracted
+bridge then asked for 3.15 and 6.75 um (see the bridge note), and the low_b track moved 0.5 um
+further from the rail to clear the longer bar's head. The cell passed drc and lvs again in
+``signoff run signoff/buck_phase.toml``, but this table was not extracted again.
 
 .. list-table:: Wiring capacitance, fF
    :header-rows: 1

@@ -31,10 +31,12 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Steady duty at ss and 100 mA of 0.88 to 0.89 against a maximum of 0.90.
      - medium
      - Maximum duty of at least 0.95, reset one-shot of 0.5 ns or less, 9000 um high side.
-     - The bridge sizing prints the latch duty at every corner and load with 30 mohm of wiring per
-       switch and picks 6840 um with a margin of 0.060 at ss_hot and 100 mA
-       (``tests/test_bridge_sizing.py``, the sizing note). The margin printed by the steady bench
-       comes later (``buck_phase:spec:vout_low``).
+     - The bridge sizing prints the latch duty at every corner and load and picks 6840 um with a
+       margin of 0.060 at ss_hot and 100 mA with its 30 mohm wiring allowance
+       (``tests/test_bridge_sizing.py``). The bridge bench measures 134 and 236 mohm of wiring, which
+       leaves 0.050 at the drawn widths (``tests/test_bridge_bench.py``, the bridge note,
+       ``plugrid:sizing:bridge_wiring``). The steady bench's margin comes later
+       (``buck_phase:spec:vout_low``).
    * - O3
      - Error-amp GBW falls to 76 to 78 MHz at the ss corners.
      - medium
@@ -51,8 +53,11 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - VIN decap and the rail's 0.2 nH ring near 750 to 920 MHz, so devices see up to 1.9 V.
      - medium
      - Damped cap_cmim decap beside the direct part, and the binding device_stress row.
-     - decap cell and the steady bench (``buck_phase:spec:device_stress``); the bridge bench with
-       the planned decap (``plugrid:bench:bridge``).
+     - The bridge bench runs with the rail's 0.2 nH and 20 mohm and the planned decap, 50 pF direct
+       and 150 pF through 1 ohm, and VIN stays within 1.06 and 1.39 V at every corner (``make
+       bridge_bench``, the bridge note). Its stress figure, 1.65 to 1.77 V, comes from the low side's
+       body diode holding LX below ground, and stays open with the decap cell and the steady bench
+       (``buck_phase:spec:device_stress``).
    * - L1
      - Wake from a charged output or with a late clock pulls 0.6 to 0.8 A through the inductor.
      - high
@@ -73,7 +78,9 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - A free-running clock in power-down costs 126 uA per picofarad toggled.
      - medium
      - CLK gated by EN at the first gate, supply current averaged over whole periods.
-     - pwm cell and the powerdown bench (``buck_phase:spec:powerdown_current``).
+     - The bridge gates PWM with EN at the dead-time cell's first gate. With EN low and PWM running
+       the bridge draws 0.17 uA at tt and 10.7 uA of leakage at ff_hot (``make bridge_bench``). The
+       pwm cell and the powerdown bench come later (``buck_phase:spec:powerdown_current``).
    * - L5
      - Maximum-duty headroom at ss_hot near 1%.
      - medium
@@ -84,9 +91,10 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - high
      - Measure device count and cost on the first extracted cell, merge parallel fingers in an own
        extracted netlist, keep the controller lean, budget in per-core seconds.
-     - ``make build`` writes the project's extracted netlists of both switches with the fingers merged
-       (``tests/test_extracted.py``, ``tests/test_switch_bench.py``), and ``make budget`` measures
-       their cost, recorded in the simulation budget note.
+     - ``make build`` writes the project's extracted netlists of both switches and of the bridge with
+       the fingers merged (``tests/test_extracted.py``, ``tests/test_switch_bench.py``). ``make
+       budget`` measures the switches' cost and ``make bridge_bench`` the bridge's, 93 s per
+       simulated us at the bench's 10 ps step and 40 at the budget's 100 ps step on one core.
    * - B2
      - Even at 40 s/us, CI on 2 cores needs 80 to 130 minutes.
      - high
@@ -101,7 +109,8 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - The shoot-through fault fails row 2 only at the fast corners.
      - medium
      - Efficiency under the fault printed and tracked at every corner, the bridge never weakened.
-     - deadtime cell and its fault (``plugrid:fault:deadtime_overlap``).
+     - The deadtime cell exists and its dead time is measured at every corner (``make bridge_bench``).
+       The overlap fault needs the converter's steady bench (``plugrid:fault:deadtime_overlap``).
    * - B5
      - Four times the emitters on one ABBA unit moves VOUT by only 28 mV at -40 C.
      - medium

@@ -1,17 +1,17 @@
-Extracted netlists of the switches
-==================================
+Extracted netlists of the switches and the bridge
+=================================================
 
-Magic extracts every 20 um finger of a switch as its own device, 450 in hs_switch and 100 in
+Magic extracts every 20 um finger of a switch as its own device, 342 in hs_switch and 104 in
 ls_switch, and its netlist with parasitics "c" has no wiring resistance. We therefore sign off both
-switches on a netlist of our own, ``build/merged/CELL.spice``, named by ``extracted =`` in
-``signoff/buck_phase.toml``. It holds one instance per switch with ``m`` set to the finger count,
+switches, and the bridge that holds them, on a netlist of our own, ``build/merged/CELL.spice``,
+named by ``extracted =`` in ``signoff/buck_phase.toml``. It holds one instance per group of parallel fingers with ``m`` set to their count,
 every capacitor of Magic's "c" netlist, and one lumped series resistor per terminal taken from
 Magic's "rc" netlist of the same layout.
 
 How it is made
 --------------
 
-``make build`` runs three steps for each switch. None of them starts ``signoff run``.
+``make build`` runs three steps for each switch and for the bridge. None of them starts ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -81,15 +81,32 @@ slightly high. The gap grows with the wiring's share of the on-resistance.
      - source
      - bulk
    * - hs_switch
-     - 0.312 ohm
-     - 1.935 ohm
-     - 0.276 ohm
-     - 0.986 ohm
+     - 0.188 ohm
+     - 1.924 ohm
+     - 0.272 ohm
+     - 0.979 ohm
    * - ls_switch
-     - 0.298 ohm
-     - 1.495 ohm
-     - 0.253 ohm
-     - 1.268 ohm
+     - 0.170 ohm
+     - 1.496 ohm
+     - 0.258 ohm
+     - 1.301 ohm
+   * - high side in the bridge
+     - 0.068 ohm
+     - 5.166 ohm
+     - 0.066 ohm
+     - 0.619 ohm
+   * - low side in the bridge
+     - 0.108 ohm
+     - 2.874 ohm
+     - 0.129 ohm
+     - 1.203 ohm
+
+A standalone switch takes its current at one port label on a Metal4 strap. In the bridge the
+TopMetal2 straps feed the switches through TopMetal1 bands over every pair of Metal4 bands, which
+takes the drain and source wiring down by a factor of two to three. The gate net of a switch in the
+bridge is no port, so it is reduced from the node that Magic names after it. Where that node lies
+decides how the shared wiring splits between the driver's drain and the switch's gate, so the two
+values should be read together.
 
 Benches against Magic's netlists
 --------------------------------
@@ -111,17 +128,17 @@ at 0.6 V and reads the capacitance from the AC current at 1 MHz. The figures are
      - channel alone
      - wiring's share
    * - hs_switch
-     - 0.8569 ohm
-     - 0.8422 ohm
-     - +1.75%
-     - 0.2698 ohm
-     - 68.0%
+     - 0.8162 ohm
+     - 0.8042 ohm
+     - +1.49%
+     - 0.3550 ohm
+     - 55.9%
    * - ls_switch
-     - 0.8473 ohm
-     - 0.8278 ohm
-     - +2.35%
-     - 0.2989 ohm
-     - 63.9%
+     - 0.7148 ohm
+     - 0.7001 ohm
+     - +2.11%
+     - 0.2874 ohm
+     - 58.9%
 
 The channel alone is the fingers-merged netlist with no wiring. The wiring's share is one minus
 its on-resistance over that of Magic's "rc" netlist. The lumped resistance reads high, as expected
@@ -136,33 +153,32 @@ comparison on every ``make test``.
      - Magic's "c" netlist
      - difference
    * - hs_switch
-     - 6.1880 pF
-     - 6.1880 pF
+     - 4.6573 pF
+     - 4.6573 pF
      - +0.0001%
    * - ls_switch
-     - 1.6856 pF
-     - 1.6856 pF
-     - +0.0002%
+     - 1.7463 pF
+     - 1.7463 pF
+     - +0.0003%
 
 ``tests/test_switch_bench.py`` holds ls_switch to 0.1% on every ``make test``.
 
 What the wiring tells
 ---------------------
 
-About two thirds of each switch's on-resistance is wiring. Each port is one label at the end of
-one Metal4 strap, so all of the current enters the array at one point, and the Metal2 to Metal4
-mesh of the first cut is not sized for it. hs_switch as drawn has 0.84 ohm between its ports,
-more than three times the 0.27 ohm of its channel. The
-straps and the feed of the power path come with the bridge, which sizes them to the current
-densities of the SG13G2 Process Specification and checks them in the drawn layout
-(``plugrid:check:power_path``). These figures then change, and the lumped value comes closer to
-Magic's as the wiring's share falls.
+More than half of a standalone switch's on-resistance is wiring, because all of its current enters
+at one port label. The bridge feeds the switches from above, and their wiring there is 134 mohm
+(high side) and 236 mohm (low side) at tt, against a channel of 355 and 287 mohm. That is still
+well over the 30 mohm per switch that the sizing allows; the bridge note says where it goes and what
+it costs in duty margin.
 
 Limits of the method
 --------------------
 
 - Where two merged instances share a net, each gets its own series resistor, computed as if it
-  alone drew current from that net. Shared wiring then counts once for each instance. Both switches
-  have one instance per net.
+  alone drew current from that net. Shared wiring then counts once for each instance. In the
+  bridge this holds for LX, where only one switch conducts at a time, and for each driver output,
+  where the last stage's drain and the switch's gate each carry part of the same wiring.
+- A net that is not a port is reduced from the node that Magic names after it, wherever that lies.
 - The reduction is made at DC. The gate's lumped resistance stands for a distributed RC line, and
   the capacitors are not split along the wiring.

@@ -41,8 +41,8 @@ carries the kit's layer numbers for drawing, pin and text purposes.
 Switch
 ------
 
-``Switch(dev, wtotal, fingers, straps)`` draws a power MOS of ``wtotal`` um in equal fingers of a
-template width. The fingers must divide the width on the 5 nm grid, their count must be even so
+``Switch(dev, wtotal, fingers, straps, paired=False)`` draws a power MOS of ``wtotal`` um in
+equal fingers of a template width. The fingers must divide the width on the 5 nm grid, their count must be even so
 that every row starts and ends on a source, and the straps start at Metal3 and climb one layer at
 a time (``M3``, ``M3,M4`` or ``M3,M4,M5``). The row count is the one that gives the squarest array
 of even rows, unless ``rows`` is given.
@@ -65,7 +65,8 @@ of even rows, unless ``rows`` is given.
      - Metal1 bars over the tap strips and a Metal1 spine on the right; port ``B``
    * - Metal2 bands
      - horizontal bands over each row, alternately source and drain, with Via1 into every source or
-       drain column under them
+       drain column under them; with ``paired`` they run S D D S, the two drain bands joined across
+       their gap, so that each row's last source band faces the next row's first
    * - Metal3 stripes
      - vertical stripes of three tracks over the whole array, alternately source and drain, with Via2
        into the bands of their net
@@ -79,8 +80,9 @@ shape. A PMOS switch is wholly inside one NWell, which reaches 1.3 um past the t
 deck grows nBuLay 1 um inside an NWell and an ntap1 nearer its edge leaves slivers that break
 NBL.a. Its rows get pSD out to the gate contacts.
 
-The straps of the first cut are not yet sized for the 165 mA peak of the bridge. That check, and
-the widths it asks for, come with the bridge.
+The switches of the bridge are drawn with ``paired`` bands, which lets the bridge's TopMetal1 cover
+two bands at once and take more TopVia2 (see the bridge note). The bridge adds Metal5, TopMetal1 and
+TopMetal2 over them, and the power-path check reads the whole path at 165 mA.
 
 What laygo2 does and what klayout.db does
 -----------------------------------------
@@ -102,7 +104,7 @@ Commands
 --------
 
 ``plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/sw.gds``
-writes the GDS and, beside it, a netlist of one device with the total width and the finger count,
+(with ``--paired`` for bands in pairs) writes the GDS and, beside it, a netlist of one device with the total width and the finger count,
 which is the LVS schematic of the example in ``signoff/prims.toml``. ``Switch(...).place(grid)``
 returns the laygo2 design, and ``write(gds, spice)`` writes both files. A bad request ends with one
 line on standard error, exit status 2 and no file.

@@ -2,9 +2,9 @@ Simulation budget
 =================
 
 The plan, "plugrid architecture", counts simulation cost in seconds per simulated microsecond on
-one core (section Simulation budget). We measure it on the two power switches, hs_switch (9000 um
-of sg13_lv_pmos in 450 fingers of 20 um) and ls_switch (2000 um of sg13_lv_nmos in 100 fingers),
-as drawn by ``make build``, in four netlists.
+one core (section Simulation budget). We measure it on the two power switches, hs_switch (6840 um
+of sg13_lv_pmos in 342 fingers of 20 um) and ls_switch (2080 um of sg13_lv_nmos in 104 fingers),
+as drawn by ``make build``, in four netlists, and on the whole bridge (see the end of this note).
 
 .. list-table:: Netlists of the switch pair
    :header-rows: 1
@@ -15,7 +15,7 @@ as drawn by ``make build``, in four netlists.
      - capacitors and resistors, hs_switch and ls_switch
    * - unmerged
      - Magic's netlist with parasitics "c", ``build/extracted/``
-     - 450 and 100
+     - 342 and 104
      - 12 and 6
    * - fingers merged
      - the same with the fingers merged and no wiring resistance, ``build/budget/fingers_merged/``
@@ -58,7 +58,8 @@ The merged netlist also runs with the fine step, ``.tran 10p 200n uic`` with
 ``.options reltol=1e-4``, as the reference for both settings.
 
 The figures below are from one run of ``make budget`` on 2026-12-19 on an 8-core machine, written
-to ``build/budget/cost.txt``. Only short pytest runs of ours shared the machine while it ran.
+to ``build/budget/cost.txt``, after the switches were redrawn at the sizing's widths with paired
+bands. One long ngspice run of the bridge shared the machine while it ran.
 
 Cost
 ----
@@ -73,52 +74,52 @@ Cost
      - seconds per simulated us
    * - unmerged
      - default
-     - 21,214
-     - 131.0 s
-     - 655
+     - 21,109
+     - 107.1 s
+     - 535
    * - unmerged
      - budget
-     - 5,451
-     - 42.1 s
-     - 210
+     - 5,381
+     - 35.5 s
+     - 178
    * - fingers merged
      - default
-     - 21,530
+     - 21,512
      - 0.8 s
-     - 4.2
+     - 4.1
    * - fingers merged
      - budget
      - 6,127
      - 0.4 s
-     - 2.0
+     - 1.8
    * - merged
      - default
-     - 21,293
-     - 0.8 s
-     - 3.8
+     - 21,354
+     - 0.9 s
+     - 4.6
    * - merged
      - budget
-     - 6,387
+     - 6,397
      - 0.5 s
-     - 2.6
+     - 2.7
    * - schematic
      - default
-     - 21,568
+     - 21,576
      - 0.8 s
-     - 4.0
+     - 4.1
    * - schematic
      - budget
-     - 6,456
-     - 0.6 s
-     - 2.8
+     - 6,585
+     - 0.4 s
+     - 2.0
 
-This note first gave 1643 s/us for the unmerged pair and 6 s/us for the schematic. Those figures
-counted two transients, because that deck's control block ran the analysis and ngspice then ran the
-netlist's ``.tran`` again. The table above replaces them.
+The first version of this note gave 1643 s/us for the unmerged pair of 9000 and 2000 um and 6 s/us
+for its schematic. Those figures counted two transients, because that deck's control block ran the
+analysis and ngspice then ran the netlist's ``.tran`` again.
 
-Merging the fingers takes the pair from 550 PSP instances to 2 and one simulated microsecond from
-655 s to 4 s at the default step. The budget step takes 3.3 to 3.9 times fewer time points and
-saves another factor of 1.4 to 3.1. About 0.15 s of each merged or schematic run goes into loading
+Merging the fingers takes the pair from 446 PSP instances to 2 and one simulated microsecond from
+535 s to 4.6 s at the default step. The budget step takes 3.3 to 3.9 times fewer time points and
+saves another factor of 1.7 to 3.0. About 0.15 s of each merged or schematic run goes into loading
 the models, which is a third or more of a budget-step run, so their per-microsecond figures
 overstate the cost of a longer run. The switches are no longer a noticeable part of the plan's
 ceiling of 70 s/us on 2 cores. The controller is, at about 1.5 s/us per instance.
@@ -135,19 +136,19 @@ Accuracy of the step
      - LX minimum
      - input power
    * - default
-     - +0.043 mV
-     - +0.028 mA
-     - +25.2 mV
-     - +0.028 mW
+     - +0.041 mV
+     - +0.020 mA
+     - +3.05 mV
+     - +0.021 mW
    * - budget
-     - +0.002 mV
+     - +0.003 mV
      - +0.002 mA
-     - +0.27 mV
+     - +1.00 mV
      - +0.002 mW
 
 The budget step keeps the output within 0.01 mV, the inductor current within 0.01 mA and the
 switch-node minimum within 2 mV of the fine step, as the plan expects, and the input power within
-0.002 mW of 40.9 mW. The default step misses the LX minimum by 25 mV. Its trtol of 7, ngspice's
+0.002 mW of 40.7 mW. The default step misses the LX minimum by 3 mV. Its trtol of 7, ngspice's
 default, allows seven times the truncation error of the budget setting, and its 10 ps maximum step
 does not make up for that.
 
@@ -155,16 +156,27 @@ Merging against the unmerged netlist
 ------------------------------------
 
 The fingers-merged netlist reproduces the unmerged one. At the default step the output averages
-agree to 0.01 mV (0.89195 V both) and the inductor current to 0.01 mA (50.084 and 50.094 mA).
-At the budget step they agree to 0.01 mV and 0.011 mA, and the LX minimum to 1.9 mV (-0.3670 and
--0.3689 V). At the default step the LX minimum differs by 13 mV, within that step's own error
-against the fine step.
+agree to 0.01 mV (0.88638 and 0.88639 V) and the inductor current to 0.01 mA (48.711 and
+48.717 mA), and the LX minimum to 0.3 mV. At the budget step they agree to 0.01 mV and 0.010 mA,
+and the LX minimum to 1.3 mV (-0.5431 and -0.5418 V).
 
 The merged netlist, with its wiring resistance, gives 0.8712 V and 43.3 mA where the unmerged one
-gives 0.8919 V and 50.1 mA. The open-loop deck holds the duty fixed, so the wiring's 0.59 ohm in
-hs_switch and 0.55 ohm in ls_switch lower the output by about 21 mV. The note on the extracted
-netlists gives those resistances.
+gives 0.8864 V and 48.7 mA. The open-loop deck holds the duty fixed, so the wiring of the
+standalone switches, 0.46 ohm in hs_switch and 0.43 ohm in ls_switch between their single port
+labels, lowers the output by about 15 mV. The note on the extracted netlists gives those
+resistances. In the bridge the switches are fed through TopMetal1 and TopMetal2, and their wiring
+falls to 134 and 236 mohm.
 
-The schematic's LX dips to -0.564 V, against -0.367 V on the unmerged netlist. Its single device
-with ``ng=450`` takes its drain and source areas from the kit model's formula and not from the
+The schematic's LX dips to -0.564 V, against -0.543 V on the unmerged netlist. Its single device
+with ``ng=342`` takes its drain and source areas from the kit model's formula and not from the
 drawn fingers, so the schematic is no reference for the switch node.
+
+The bridge
+----------
+
+``make bridge_bench`` times 400 ns of the bridge's switching deck at tt on its extracted netlist
+(56 merged MOS instances, 2 rppd bars, 169 capacitors and 182 resistors), one thread, after the
+corner runs. Its run of 2026-12-20 gave 93.1 s per simulated us at the bench's 10 ps maximum step and
+40.0 s at the budget's 100 ps step with trtol=1. The whole converter must run at
+70 s/us on 2 cores, so the bridge alone takes more than half of that ceiling at the budget step.
+``plugrid:budget:top_cost`` stays open until the top is measured.

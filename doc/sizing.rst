@@ -58,8 +58,8 @@ bias. The test also reruns tt and requires the table to match it.
 The figures agree with the plan's probes where those exist. The exception is the gate charge,
 2.03 fC/um for sg13_lv_nmos and 1.71 fC/um for sg13_lv_pmos at tt against the plan's 1.41 and
 1.34. We measure with drain and source at the same voltage, where the channel holds its full
-charge, because both switches end their turn-on there. The higher charge raises the gate-drive
-loss of the first cut from 2.4 to 3.2 mW.
+charge, because both switches end their turn-on there. The higher charge, with the drains of the
+drivers' stages, raises the gate-drive loss of the first cut from 2.4 to 3.85 mW.
 
 Bridge
 ------
@@ -81,10 +81,13 @@ time and a turn-on delay. The loss terms are these.
 - Inductor DC loss in Rdc, and the ripple's harmonics in the ladder's resistance at each harmonic.
 - The controller, 1 mA from the rail.
 
-The driver model sizes each chain at tt from a first stage of 1 um NMOS to the switch's gate
-charge with the fewest stages of taper 4 or less. The PMOS of every stage is the square root of the
-on-resistance ratio wider than its NMOS. The chains add their own gate charge to the gate-drive
-loss and their off devices to the power-down leakage.
+The driver model sizes each chain at tt from a first stage of 2 um NMOS, the smallest drawn unit,
+to the switch's gate charge, with six stages for the high side and five for the low side. The
+dead-time cell's logic fixes these counts, since the high-side chain must not invert and the
+low-side chain must, and the taper follows from them: 3.20 and 3.29, within the limit of 4. The
+PMOS of every stage is the square root of the on-resistance ratio wider than its NMOS. The chains add
+the charge of their own gates and of their stage outputs' drains to the gate-drive loss, and their
+off devices to the power-down leakage.
 
 The optimiser searches the high side from 4000 to 14000 um and the low side from 800 to 4000 um.
 It picks the pair with the highest efficiency at 60 mA at the worst corner, among pairs with a
@@ -110,13 +113,14 @@ The model rests on four values that no bench has measured yet. The bridge benche
      - 30 mohm
      - a budget for the straps and vias of the bridge
    * - driver taper
-     - 4
+     - at most 4
      - the plan's tapered drivers
 
-The optimum is 6840 um of sg13_lv_pmos and 2080 um of sg13_lv_nmos. Its binding limit is the duty
-margin at ss_hot and 100 mA. The worst efficiency at 60 mA, 85.0% at ff_hot, is bounded by the
+The optimum is 6840 um of sg13_lv_pmos and 2080 um of sg13_lv_nmos, the widths that the cells
+draw (``DRAWN_WIDTHS`` in the sizing code, held to the optimum by a test). Its binding limit is the
+duty margin at ss_hot and 100 mA. The worst efficiency at 60 mA, 84.2% at ff_hot, is bounded by the
 gate drive, which grows with the width, so a wider high side only buys duty margin. The first cut
-of 9000 um keeps 0.068 of margin and passes every check, but its worst efficiency is 84.3%.
+of 9000 um keeps 0.068 of margin and passes every check, but its worst efficiency is 83.3%.
 
 The model reproduces the plan's first-cut loss table at tt and 60 mA within 5% in total.
 
@@ -131,7 +135,7 @@ The model reproduces the plan's first-cut loss table at tt and 60 mA within 5% i
      - 1.35
    * - gate drive
      - 2.4
-     - 3.18
+     - 3.85
    * - inductor DC
      - 0.5
      - 0.54
@@ -149,18 +153,20 @@ The model reproduces the plan's first-cut loss table at tt and 60 mA within 5% i
      - 1.20
    * - total
      - 9.6
-     - 9.19
+     - 9.87
 
 The model sums the ripple's harmonics in the ladder's resistance, which levels off at Rdc plus R2,
 2.36 ohm, a few hundred MHz up. That gives a lower inductor AC loss than the plan's estimate.
 
-Two findings bind the bridge issue.
+The bridge issue measured two of the four allowances on the extracted bridge (see the bridge note).
 
-- hs_switch is drawn at 9000 um and ls_switch at 2000 um. The sizing asks for 6840 um and 2080 um.
-- The sizing allows 30 mohm of wiring per switch. The drawn switches have about 0.57 ohm, because
-  all current enters at one port label on a Metal4 strap, as the extraction note says.
+- The dead time is 147 and 150 ps at tt, at most 182 ps at ss and at least 123 ps at ff.
+- The wiring is 134 mohm in the high side and 236 mohm in the low side, not 30 mohm. With those
+  values the sizing finds no pair of widths that passes the duty margin within the leakage budget,
+  and the drawn widths keep a margin of 0.050. ``signoff/pending`` lists this as
+  ``plugrid:sizing:bridge_wiring``.
 
-The driver leakage of the optimum, 4.12 uA, leaves 0.9 uA of its 5 uA line for the controller.
+The driver leakage of the optimum, 4.84 uA, leaves 0.2 uA of its 5 uA line for the controller.
 
 Loop
 ----

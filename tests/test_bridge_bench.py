@@ -8,8 +8,8 @@ from plugrid.sim import bridge_bench
 from plugrid.sizing import bridge, devices
 
 SCHEMATIC = ROOT / "build" / "netlists" / "bridge.spice"
-HIGH_WIDTH = 6840.0
-LOW_WIDTH = 2080.0
+EXTRACTED = ROOT / "build" / "merged" / "bridge.spice"
+HIGH_WIDTH, LOW_WIDTH = bridge.DRAWN_WIDTHS
 # The drawn chains, NMOS fingers times finger width, each PMOS twice its NMOS.
 DRAWN_HIGH = (2.0, 6.0, 20.0, 60.0, 200.0, 660.0)
 DRAWN_LOW = (2.0, 6.0, 20.0, 70.0, 240.0)
@@ -40,6 +40,16 @@ def test_overlap_comes_out_negative():
     rise, fall = bridge_bench.deadtimes(overlap, [2, 3], [1, 2])
     assert rise == pytest.approx(-50e-12)
     assert fall == pytest.approx(-30e-12)
+
+
+def test_forced_lx_moves_only_while_the_high_side_is_off():
+    # It rises as ls_gate falls through half the rail, 0.50 ns after each rising PWM edge, and has
+    # fallen as ls_gate rises through it, 0.61 and 0.63 ns after the falling edges.
+    rise, fall = bridge_bench.lx_edges(CROSSINGS, [2, 3], [1, 2])
+    assert rise == pytest.approx(0.50e-9)
+    assert fall == pytest.approx(0.62e-9 - bridge_bench.LX_EDGE)
+    # LX starts to fall after hs_gate has passed half the rail, 0.50 ns after the falling edges.
+    assert fall > 0.50e-9
 
 
 def test_no_edge_gives_no_dead_time():
@@ -152,20 +162,29 @@ def switch_widths(path):
     return widths
 
 
-@pytest.fixture(scope="module")
-def schematic_tt(tmp_path_factory):
-    """The exit status and the printed figures of every deck at tt on the schematic, run as sign-off runs it."""
-    assert SCHEMATIC.exists(), "%s is missing; xschem writes it from cells/bridge/bridge.sch" % SCHEMATIC
-    assert switch_widths(SCHEMATIC) == [HIGH_WIDTH, LOW_WIDTH], "%s is older than the switch schematics" % SCHEMATIC
-    folder = tmp_path_factory.mktemp("bridge_tt")
+def tt_run(netlist, folder):
+    """The exit status and the printed figures of every deck at tt, run as sign-off runs it."""
     header = folder / "header.spice"
     header.write_text(devices.library_lines(devices.corner_named("tt")) + "\n")
-    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(SCHEMATIC), "SIGNOFF_DIR": str(folder),
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
                    "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         status = bridge_bench.signoff_main(environment)
     return status, printed.getvalue()
+
+
+@pytest.fixture(scope="module")
+def schematic_tt(tmp_path_factory):
+    assert SCHEMATIC.exists(), "%s is missing; xschem writes it from cells/bridge/bridge.sch" % SCHEMATIC
+    assert switch_widths(SCHEMATIC) == [HIGH_WIDTH, LOW_WIDTH], "%s is older than the switch schematics" % SCHEMATIC
+    return tt_run(SCHEMATIC, tmp_path_factory.mktemp("schematic_tt"))
+
+
+@pytest.fixture(scope="module")
+def extracted_tt(tmp_path_factory):
+    assert EXTRACTED.exists(), "%s is missing; run make build first" % EXTRACTED
+    return tt_run(EXTRACTED, tmp_path_factory.mktemp("extracted_tt"))
 
 
 def measured(run, name):
@@ -174,34 +193,86 @@ def measured(run, name):
     return bridge_bench.ngspice.figure(printed, name)
 
 
-def test_tt_run_prints_every_figure_once(schematic_tt):
+@pytest.mark.parametrize("run", ["schematic_tt", "extracted_tt"])
+def test_tt_run_prints_every_figure_once(run, request):
+    figures = request.getfixturevalue(run)
     for name in bridge_bench.FIGURES:
-        measured(schematic_tt, name)
-    assert len(schematic_tt[1].splitlines()) == len(bridge_bench.FIGURES)
+        measured(figures, name)
+    assert len(figures[1].splitlines()) == len(bridge_bench.FIGURES)
 
 
+# SECOND SIMULATION OF THE SIZING
+# The sizing's resistances are the device table's channel plus a 30 mohm wiring allowance, and its
+# gate charge counts both switch gates and both chains' gates and drains.
 def sizing_point():
     return bridge.operating_point(HIGH_WIDTH, LOW_WIDTH, devices.load(), "tt", 0.1)
 
 
-def test_high_side_resistance_matches_the_sizing(schematic_tt):
-    assert measured(schematic_tt, "ron_high_mohm") == pytest.approx(1e3 * sizing_point().high_side_resistance, rel=0.10)
+def channel(kind, width):
+    return devices.load().value("tt", "%s.ron_width" % kind) / width
 
 
-@pytest.mark.xfail(strict=True, reason="schematic at tt: 282.1 mohm against 317.4 mohm from the sizing (-11.1%); "
-                   "the schematic has no wiring while the sizing adds its 30 mohm allowance")
-def test_low_side_resistance_matches_the_sizing(schematic_tt):
-    assert measured(schematic_tt, "ron_low_mohm") == pytest.approx(1e3 * sizing_point().low_side_resistance, rel=0.10)
-
-
-@pytest.mark.xfail(strict=True, reason="schematic at tt: 26.8 pC against 22.9 pC from the sizing (+17%); the "
-                   "sizing counts the gates of the chains alone, not their drains, crowbar current or the "
-                   "deadtime cell")
-def test_gate_charge_matches_the_sizing(schematic_tt):
+def sizing_charge():
     table = devices.load()
     chains = [bridge.Driver(nmos=drawn, pmos=tuple(2 * w for w in drawn), taper=0.0)
               for drawn in (DRAWN_HIGH, DRAWN_LOW)]
     switches = (HIGH_WIDTH * table.value("tt", "pmos.gate_charge")
                 + LOW_WIDTH * table.value("tt", "nmos.gate_charge"))
-    expected = switches + sum(bridge.driver_charge(chain, table, "tt") for chain in chains)
-    assert measured(schematic_tt, "gate_charge_pc") == pytest.approx(1e12 * expected, rel=0.10)
+    return switches + sum(bridge.driver_charge(chain, table, "tt") for chain in chains)
+
+
+def lumped_wiring(model, width):
+    """Drain and source wiring in ohm of the merged switch instance of that model and width in the extracted bridge."""
+    lines = EXTRACTED.read_text().splitlines()
+    fingers = " m=%d" % round(width / bridge.Design().finger_width)
+    (name,) = [line.split()[0] for line in lines if line.startswith("XM") and " %s " % model in line
+               and line.endswith(fingers)]
+    ohms = [float(line.split()[3]) for line in lines if line.split()[:1] in (["R%s_d" % name], ["R%s_s" % name])]
+    assert len(ohms) == 2
+    return sum(ohms)
+
+
+@pytest.mark.parametrize("figure, kind, width", [("ron_high_mohm", "pmos", HIGH_WIDTH), ("ron_low_mohm", "nmos", LOW_WIDTH)])
+def test_schematic_resistance_is_the_sizing_channel(schematic_tt, figure, kind, width):
+    assert measured(schematic_tt, figure) == pytest.approx(1e3 * channel(kind, width), rel=0.10)
+
+
+def test_schematic_gate_charge_matches_the_sizing(schematic_tt):
+    assert measured(schematic_tt, "gate_charge_pc") == pytest.approx(1e12 * sizing_charge(), rel=0.10)
+
+
+@pytest.mark.parametrize("figure, model, kind, width", [("ron_high_mohm", "sg13_lv_pmos", "pmos", HIGH_WIDTH),
+                                                        ("ron_low_mohm", "sg13_lv_nmos", "nmos", LOW_WIDTH)])
+def test_extracted_resistance_less_its_wiring_is_the_sizing_channel(extracted_tt, figure, model, kind, width):
+    wiring = lumped_wiring(model, width)
+    assert measured(extracted_tt, figure) - 1e3 * wiring == pytest.approx(1e3 * channel(kind, width), rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="extracted bridge at tt, make build of 2026-12-19: 481 mohm against 385 mohm "
+                   "from the sizing (+25%); the high side's wiring is 134 mohm against the 30 mohm allowance")
+def test_extracted_high_side_resistance_matches_the_sizing(extracted_tt):
+    assert measured(extracted_tt, "ron_high_mohm") == pytest.approx(1e3 * sizing_point().high_side_resistance, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="extracted bridge at tt, make build of 2026-12-19: 512 mohm against 317 mohm "
+                   "from the sizing (+61%); the low side's wiring is 236 mohm against the 30 mohm allowance")
+def test_extracted_low_side_resistance_matches_the_sizing(extracted_tt):
+    assert measured(extracted_tt, "ron_low_mohm") == pytest.approx(1e3 * sizing_point().low_side_resistance, rel=0.10)
+
+
+def test_extracted_gate_charge_matches_the_sizing(extracted_tt):
+    assert measured(extracted_tt, "gate_charge_pc") == pytest.approx(1e12 * sizing_charge(), rel=0.10)
+
+
+# COST DECKS
+@pytest.mark.parametrize("setting, step, options", [("bench", "1e-11", False), ("budget", "1e-10", True)])
+def test_cost_deck_runs_400_ns_once_without_measures(tmp_path, setting, step, options):
+    netlist = tmp_path / "flat.spice"
+    netlist.write_text(FLAT)
+    pairs = bridge_bench.stress_pairs(bridge_bench.bridge_devices(netlist))
+    deck = bridge_bench.switching_deck(netlist, ".lib cornerMOSlv.lib mos_tt", 1.2, "tt", pairs, cost=setting)
+    lines = deck.splitlines()
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 5e-12 4e-07 0 %s" % step]
+    assert not [line for line in lines if line.startswith("meas ")]
+    assert (".options trtol=1" in lines) is options
+    assert lines[-3:] == ["quit", ".endc", ".end"]

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import ROOT
 from plugrid.sim import extracted, ngspice, switch_bench
-from plugrid.sizing import devices
+from plugrid.sizing import bridge, devices
 
 TABLE = devices.load()
 TT = devices.corner_named("tt")
@@ -121,7 +121,7 @@ def test_on_resistance_matches_the_extracted_low_side_channel(tmp_path):
     netlist = tmp_path / "channel.spice"
     netlist.write_text(text)
     ron = switch_bench.run(netlist, "ls_switch", "ron", tmp_path / "ron", kind="nmos")
-    assert ron * 2000 == pytest.approx(TABLE.value("tt", "nmos.ron_width"), rel=0.02)
+    assert ron * bridge.DRAWN_WIDTHS[1] == pytest.approx(TABLE.value("tt", "nmos.ron_width"), rel=0.02)
 
 
 def operating_point_deck(title, corner, circuit, figure, expression):

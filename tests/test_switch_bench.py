@@ -72,7 +72,7 @@ def test_lumped_wiring_reproduces_magic_rc_on_resistance(cell, tmp_path):
 
 
 def test_merged_netlists_hold_one_instance_per_switch():
-    for cell, fingers in (("hs_switch", 450), ("ls_switch", 100)):
+    for cell, fingers in (("hs_switch", 342), ("ls_switch", 104)):
         netlist = extracted.read(built("merged", cell + ".spice"))
         assert len(netlist.devices) == 1
         assert netlist.devices[0].value("m") == fingers

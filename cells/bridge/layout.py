@@ -28,6 +28,8 @@ DEADTIME_Y = 10000
 # The high-side input climbs on Metal3 this far left of its driver; the low-side one runs on Metal2.
 INPUT_CLIMB = 3000
 WIRE = 400
+# The power-path windows start this far left of the switches, past their gate spines.
+WINDOW_MARGIN = 2000
 
 
 class Deadtime:
@@ -231,12 +233,19 @@ class Bridge:
 
 
 def windows(bridge_cell):
-    """The power-path windows in um of each net: the switch that carries it, with its straps."""
+    """The power-path windows in um of each net: the switch that carries it, with its straps.
+
+    The drivers and the dead-time cell stay outside, since their supply branches carry microamperes
+    on average and would take a share of the vias that only the switches' current passes.
+    """
     extent = bridge_cell.cell.top.bbox()
-    left, right, bottom, top = extent.left, extent.right, extent.bottom, extent.top
-    high = (left, bridge_cell.middle, right, top)
-    low = (left, bottom, right, bridge_cell.middle)
-    um = lambda box: ",".join("%g" % (v / 1000) for v in box)
+    left = -WINDOW_MARGIN
+    high = (left, bridge_cell.middle, extent.right, extent.top)
+    low = (left, extent.bottom, extent.right, bridge_cell.middle)
+
+    def um(box):
+        return ",".join("%g" % (v / 1000) for v in box)
+
     return {"VIN": [um(high)], "LX": [um(high), um(low)], "VSS": [um(low)]}
 
 

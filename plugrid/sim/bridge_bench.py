@@ -35,6 +35,9 @@ LX_EDGE = 20e-12
 TIME_STEP = 5e-12
 MAX_STEP = 10e-12
 SWITCHING_PERIODS = 4
+# The cost runs: 400 ns at the bench's maximum step, and at the plan's budget step with trtol=1.
+COST_STOP = 400e-9
+COST_SETTINGS = {"bench": (MAX_STEP, ""), "budget": (100e-12, ".options trtol=1\n")}
 WINDOW_PERIODS = 2
 CHARGE_START = 1.5 * PERIOD
 POWERDOWN_PERIODS = 3
@@ -236,11 +239,15 @@ def window_edges():
             [k for k in periods if start <= falling_edge(k) < stop])
 
 
-def switching_deck(netlist, libraries, vdd, label, pairs):
+def switching_deck(netlist, libraries, vdd, label, pairs, cost=None):
+    """The switching deck with its measures, or with cost set to "bench" or "budget", a 400 ns run without them."""
     start, stop = window()
+    if cost:
+        stop = COST_STOP
+    step, options = COST_SETTINGS[cost or "bench"]
     half = vdd / 2
     lines = [header("bridge switching at %s: %g V, 100 MHz, duty %g, %g mA load" % (label, vdd, DUTY, 1e3 * LOAD),
-                    libraries, netlist),
+                    libraries, netlist) + options,
              "vsupply rail 0 %g" % vdd,
              "lrail rail rail_l %g" % RAIL_INDUCTANCE,
              "rrail rail_l vin %g" % RAIL_RESISTANCE,
@@ -252,7 +259,9 @@ def switching_deck(netlist, libraries, vdd, label, pairs):
              "iload lx 0 %s" % pwl(load_points(vdd, stop)),
              "xdut vin 0 lx pwm en %s" % CELL,
              ".control",
-             "tran %g %g 0 %g" % (TIME_STEP, stop, MAX_STEP)]
+             "tran %g %g 0 %g" % (TIME_STEP, stop, step)]
+    if cost:
+        return "\n".join(lines + ["quit", ".endc", ".end", ""])
     rises, falls = window_edges()
     searches = [("ls_fall", "ls_gate", "fall", k, rising_edge(k), falling_edge(k)) for k in rises]
     searches += [("hs_fall", "hs_gate", "fall", k, rising_edge(k), falling_edge(k)) for k in rises]
@@ -294,15 +303,14 @@ quit
 """.format(vdd=vdd, load=LOAD, cell=CELL)
 
 
-def charge_deck(netlist, libraries, vdd, label, middle_rise, middle_fall):
-    """LX forced from 0 to VIN in the middle of each dead time, so that no switch conducts."""
+def charge_deck(netlist, libraries, vdd, label, rise_start, fall_start):
+    """LX forced from 0 to VIN at the start of the rising dead time and back at the end of the falling one."""
     stop = CHARGE_START + PERIOD
     points = [(0.0, 0.0)]
     k = 0
     while rising_edge(k) < stop:
-        up, down = rising_edge(k) + middle_rise, falling_edge(k) + middle_fall
-        points += [(up - LX_EDGE / 2, 0.0), (up + LX_EDGE / 2, vdd), (down - LX_EDGE / 2, vdd),
-                   (down + LX_EDGE / 2, 0.0)]
+        up, down = rising_edge(k) + rise_start, falling_edge(k) + fall_start
+        points += [(up, 0.0), (up + LX_EDGE, vdd), (down, vdd), (down + LX_EDGE, 0.0)]
         k += 1
     return header("bridge gate charge at %s: %g V, LX forced in the dead times" % (label, vdd),
                   libraries, netlist) + """\
@@ -367,10 +375,15 @@ def deadtimes(crossings, rises, falls):
     return sum(rise) / len(rise), sum(fall) / len(fall)
 
 
-def dead_middles(crossings, rises, falls):
-    """The middle of each dead time after its PWM edge, in seconds, the mean over the edges."""
-    rise = [(crossings["ls_fall_%d" % k] + crossings["hs_fall_%d" % k]) / 2 - rising_edge(k) for k in rises]
-    fall = [(crossings["hs_rise_%d" % k] + crossings["ls_rise_%d" % k]) / 2 - falling_edge(k) for k in falls]
+def lx_edges(crossings, rises, falls):
+    """When the forced LX of the gate charge deck starts to rise and to fall after each PWM edge, in seconds.
+
+    It rises as the low side's gate passes half the rail going down, and has fallen when that gate
+    passes half the rail going up. The high side is off a whole dead time before and after, and the
+    low side's own conduction while LX moves is fed by the LX source, not by VIN.
+    """
+    rise = [crossings["ls_fall_%d" % k] - rising_edge(k) for k in rises]
+    fall = [crossings["ls_rise_%d" % k] - LX_EDGE - falling_edge(k) for k in falls]
     return sum(rise) / len(rise), sum(fall) / len(fall)
 
 
@@ -394,7 +407,7 @@ def read_switching(text, where, pairs):
     figures = {"deadtime_rise_ps": 1e12 * rise, "deadtime_fall_ps": 1e12 * fall, "stress_v": stress}
     for name in ("vin_min_v", "vin_max_v", "lx_min_v", "lx_max_v"):
         figures[name] = value(text, name, where)
-    return figures, dead_middles(crossings, rises, falls), worst
+    return figures, lx_edges(crossings, rises, falls), worst
 
 
 def run_deck(text, folder, where):
@@ -418,7 +431,7 @@ def simulate(netlist, libraries, vdd, label, folder, dead_time_only=False):
     pairs = stress_pairs(bridge_devices(netlist))
     where = "the switching run at %s" % label
     output, seconds = run_deck(switching_deck(netlist, libraries, vdd, label, pairs), folder / "switching", where)
-    figures, (middle_rise, middle_fall), worst = read_switching(output, where, pairs)
+    figures, (rise_start, fall_start), worst = read_switching(output, where, pairs)
     cost = seconds / (SWITCHING_PERIODS * PERIOD * 1e6)
     if dead_time_only:
         return Result(label, {name: figures[name] for name in DEADTIME_FIGURES}, cost, worst)
@@ -427,7 +440,7 @@ def simulate(netlist, libraries, vdd, label, folder, dead_time_only=False):
     figures["ron_high_mohm"] = value(output, "ron_high_mohm", where)
     figures["ron_low_mohm"] = value(output, "ron_low_mohm", where)
     where = "the gate charge run at %s" % label
-    output, _ = run_deck(charge_deck(netlist, libraries, vdd, label, middle_rise, middle_fall),
+    output, _ = run_deck(charge_deck(netlist, libraries, vdd, label, rise_start, fall_start),
                          folder / "gate_charge", where)
     figures["gate_charge_pc"] = -1e12 * value(output, "supply_charge", where)
     where = "the power-down run at %s" % label
@@ -467,6 +480,18 @@ def table(results, netlist, date):
     return lines
 
 
+def cost(netlist, folder):
+    """Wall seconds per simulated microsecond of 400 ns of switching at tt, by step setting."""
+    corner = devices.corner_named("tt")
+    pairs = stress_pairs(bridge_devices(netlist))
+    found = {}
+    for setting in COST_SETTINGS:
+        deck = switching_deck(netlist, devices.library_lines(corner), corner.vdd, "tt", pairs, cost=setting)
+        _, seconds = run_deck(deck, Path(folder) / "cost" / setting, "the %s cost run" % setting)
+        found[setting] = seconds / (COST_STOP * 1e6)
+    return found
+
+
 # COMMAND
 def signoff_main(environment):
     """One corner under sign-off: the header and netlist it gives, decks in its folder, every figure once."""
@@ -503,6 +528,7 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/bridge_bench")
     parser.add_argument("--report", default=None)
     parser.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3), help="corners run at once")
+    parser.add_argument("--cost", action="store_true", help="also time 400 ns of switching at tt, alone")
     args = parser.parse_args(argv)
     try:
         chosen = [(devices.corner_named(name), False) for name in args.corners.split(",")]
@@ -510,11 +536,18 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(lambda item: simulate_corner(args.netlist, item[0], args.folder, item[1]),
                                     chosen))
+        # The cost runs follow the corners, so that no other run of this command shares the machine.
+        costs = cost(args.netlist, args.folder) if args.cost else {}
     except (ngspice.SimulationError, devices.DeviceTableError, kit.KitError, OSError) as error:
         sys.stderr.write("bridge_bench: %s\n" % error)
         return 1
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    report.write(table(results, args.netlist, date), args.report)
+    lines = table(results, args.netlist, date)
+    for setting, seconds in costs.items():
+        step, options = COST_SETTINGS[setting]
+        lines.append("cost of 400 ns of switching at tt, %s step (maximum %g ps%s): %.1f s per simulated us"
+                     % (setting, step * 1e12, ", " + options.strip() if options else "", seconds))
+    report.write(lines, args.report)
     return 0
 
 
