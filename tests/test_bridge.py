@@ -10,6 +10,7 @@ import pytest
 from conftest import ROOT
 from layout_probe import Probe
 from plugrid.checks import power_path
+from plugrid.prims import base
 from plugrid.prims import driver as driver_module
 from plugrid.sizing import bridge, devices
 
@@ -94,7 +95,7 @@ def test_driver_short_joins_the_last_gate_to_the_output(tmp_path):
     chain = part.prim
     x = chain.origins()[-1]
     drain = chain.columns(x, chain.drawn[-1].fingers)[1]
-    gate_y = sum(chain.frame.gap(driver_module.GATE_BAR_NEAR, driver_module.GATE_BAR_FAR)) // 2
+    gate_y = sum(chain.frame.gap(base.GATE_BAR_NEAR, base.GATE_BAR_FAR)) // 2
     points = [part.trans * kdb.Point(drain, chain.frame.nmos_top - 1000),
               part.trans * kdb.Point(drain, gate_y)]
     metal1 = clean.metal_regions["Metal1"]

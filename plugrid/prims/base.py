@@ -13,6 +13,15 @@ from laygo2.object.technology import BaseTechnology
 from plugrid.tech import kit, templates
 
 
+# GATE STACK (nm)
+# Distances from the active edge of a row. The PCell's gate poly ends 180 past the active, where a
+# poly bar that joins the fingers starts, and the bar carries one contact per finger under a
+# Metal1 bar.
+POLY_NEAR, POLY_FAR = 180, 520
+CONTACT_NEAR, CONTACT_FAR = 270, 430
+GATE_BAR_NEAR, GATE_BAR_FAR = 220, 480
+
+
 class PrimitiveError(ValueError):
     """A primitive request that cannot be drawn."""
 

@@ -5,7 +5,8 @@ from typing import NamedTuple
 
 from laygo2.object.database import Design
 
-from plugrid.prims.base import PrimitiveError, technology, track_grid, write_gds
+from plugrid.prims.base import (CONTACT_FAR, CONTACT_NEAR, GATE_BAR_FAR, GATE_BAR_NEAR, POLY_FAR, POLY_NEAR,
+                                PrimitiveError, technology, track_grid, write_gds)
 from plugrid.tech import kit
 
 TEMPLATE_WIDTHS = (1, 2, 5, 10, 20)
@@ -19,10 +20,7 @@ RAIL_HEIGHT = 2000
 TAP_HEIGHT = 1000
 ROW_GAP = 400
 GATE_GAP = 1000
-# Distances above the NMOS active edge, inside the gate gap.
-POLY_NEAR, POLY_FAR = 180, 520
-CONTACT_NEAR, CONTACT_FAR = 270, 430
-GATE_BAR_NEAR, GATE_BAR_FAR = 220, 480
+# The Metal2 output bar above the NMOS active edge, inside the gate gap, over the gate stack of base.
 OUTPUT_NEAR, OUTPUT_FAR = 100, 900
 NWELL_ENCLOSURE = 310
 # The deck grows nBuLay into NWell 1 um inside its edge. An ntap1 nearer the edge than that leaves

@@ -6,9 +6,9 @@ import klayout.db as kdb
 from laygo2.object.database import Design
 
 from plugrid.prims.assembly import CUT_ABOVE, CUTS, STACK
-from plugrid.prims.base import PrimitiveError, technology, write_gds
-from plugrid.prims.driver import (CONTACT_FAR, CONTACT_NEAR, GATE_BAR_FAR, GATE_BAR_NEAR, OVERLAP, POLY_FAR,
-                                  POLY_NEAR, RAIL_HEIGHT, ROW_GAP, TAP_HEIGHT, TAP_STEP)
+from plugrid.prims.base import (CONTACT_FAR, CONTACT_NEAR, GATE_BAR_FAR, GATE_BAR_NEAR, POLY_FAR, POLY_NEAR,
+                                PrimitiveError, technology, write_gds)
+from plugrid.prims.driver import OVERLAP, RAIL_HEIGHT, ROW_GAP, TAP_HEIGHT, TAP_STEP
 from plugrid.tech import kit
 
 

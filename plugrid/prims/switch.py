@@ -4,7 +4,8 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from plugrid.prims.base import PrimitiveError, technology, track_grid, write_gds
+from plugrid.prims.base import (CONTACT_FAR, CONTACT_NEAR, GATE_BAR_FAR, GATE_BAR_NEAR, POLY_FAR, POLY_NEAR,
+                                PrimitiveError, technology, track_grid, write_gds)
 from plugrid.tech import kit
 
 STRAP_ORDER = ["Metal3", "Metal4", "Metal5"]
@@ -13,11 +14,6 @@ LAYER_ALIASES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4",
 VIA_OF = {"Metal2": "routing_12", "Metal3": "routing_23", "Metal4": "routing_34", "Metal5": "routing_45"}
 
 # VERTICAL STACK (nm)
-# Distances from the active edge. The PCell's gate poly ends 180 past the active, where the poly
-# bar that joins the fingers starts, and the bar carries one contact per finger.
-POLY_NEAR, POLY_FAR = 180, 520
-CONTACT_NEAR, CONTACT_FAR = 270, 430
-GATE_BAR_NEAR, GATE_BAR_FAR = 220, 480
 TAP_GAP = 400
 TAP_HEIGHT = 1000
 TAP_METAL_INSET = 80

@@ -10,8 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from plugrid.prims import driver as driver_module
-from plugrid.prims.base import technology
+from plugrid.prims import base
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -32,7 +31,7 @@ def short_box(gds):
     x = chain.origins()[-1]
     drain = chain.columns(x, chain.drawn[-1].fingers)[1]
     frame = chain.frame
-    gate_low, _ = frame.gap(driver_module.GATE_BAR_NEAR, driver_module.GATE_BAR_FAR)
+    gate_low, _ = frame.gap(base.GATE_BAR_NEAR, base.GATE_BAR_FAR)
     box = kdb.Box(drain - 80, frame.nmos_top - 200, drain + 80, gate_low + 100)
     return box.transformed(part.trans)
 
@@ -49,7 +48,7 @@ def main(argv):
         sys.stderr.write("driver_short: %s has no cell bridge\n" % gds)
         return 2
     box = short_box(gds)
-    top.shapes(layout.layer(*technology().gds_layer("Metal1"))).insert(box)
+    top.shapes(layout.layer(*base.technology().gds_layer("Metal1"))).insert(box)
     layout.write(str(gds))
     print("driver_short: Metal1 short at %s in %s" % (box.to_dtype(layout.dbu), gds))
     return 0
