@@ -161,6 +161,21 @@ def test_driver_taper_of_one_or_less_is_refused(taper):
         bridge.driver(1e-12, taper, 1.0, TABLE, "tt")
 
 
+@pytest.mark.parametrize("stages", [1, 2.5])
+def test_driver_with_too_few_or_broken_stages_is_refused(stages):
+    load = 6840 * TABLE.value("tt", "pmos.gate_charge")
+    with pytest.raises(bridge.SizingError, match="cannot drive"):
+        bridge.driver(load, 4.0, 2.0, TABLE, "tt", stages)
+
+
+def test_driver_with_more_stages_lowers_its_taper():
+    load = 6840 * TABLE.value("tt", "pmos.gate_charge")
+    least = bridge.driver(load, 4.0, 2.0, TABLE, "tt")
+    longer = bridge.driver(load, 4.0, 2.0, TABLE, "tt", least.stages + 1)
+    assert longer.stages == least.stages + 1 and longer.taper < least.taper
+    assert longer.nmos[-1] * longer.taper == pytest.approx(least.nmos[-1] * least.taper)
+
+
 def test_driver_negative_width_is_refused():
     with pytest.raises(bridge.SizingError, match="above zero"):
         bridge.driver(1e-12, 4.0, -1.0, TABLE, "tt")
