@@ -181,7 +181,7 @@ Decks and figures
      - gate_charge_pc
    * - powerdown
      - transient over three periods, averaged over the last two
-     - powerdown_ua
+     - powerdown_ua, powerdown_hs_gate_min_v, powerdown_ls_gate_max_v
 
 The figures are defined as follows.
 
@@ -197,12 +197,14 @@ The figures are defined as follows.
   both cases as two instances of the bridge. Both figures include whatever wiring resistance the
   netlist carries between the ports.
 - gate_charge_pc is the charge drawn from VIN over one whole period of switching. A voltage source
-  forces LX from 0 to VDD in the middle of the rising dead time and back in the middle of the
-  falling one, with 20 ps edges placed from the crossings of the switching deck. No switch then
-  conducts, and the charge is that of both switch gates, both driver chains and the dead-time
-  cell.
+  forces LX from 0 to VDD as the low side's gate falls through half the rail, and back to 0 so that
+  it arrives as that gate rises through half the rail, with 20 ps edges placed from the crossings
+  of the switching deck. The high side never conducts, and the charge from VIN is that of both
+  switch gates, both driver chains and the dead-time cell.
 - powerdown_ua is the average current from VIN with EN low, PWM running and LX held at 0 V, which
   gives the high side its largest VDS. The average runs over whole periods after the first.
+- powerdown_hs_gate_min_v and powerdown_ls_gate_max_v are the lowest high-side gate and the highest
+  low-side gate over the same window, which show that EN low holds both switches off.
 
 The transients use a 5 ps step with a 10 ps maximum. The switching deck was compared once at tt on
 the schematic with a run at a 2 ps maximum step and reltol 1e-4. The sharp dip of LX in the dead

@@ -45,7 +45,8 @@ POWERDOWN_PERIODS = 3
 SWITCHING_FIGURES = ("deadtime_rise_ps", "deadtime_fall_ps", "stress_v", "vin_min_v", "vin_max_v",
                      "lx_min_v", "lx_max_v")
 DEADTIME_FIGURES = SWITCHING_FIGURES[:2]
-FIGURES = SWITCHING_FIGURES + ("ron_high_mohm", "ron_low_mohm", "gate_charge_pc", "powerdown_ua")
+FIGURES = SWITCHING_FIGURES + ("ron_high_mohm", "ron_low_mohm", "gate_charge_pc", "powerdown_ua",
+                               "powerdown_hs_gate_min_v", "powerdown_ls_gate_max_v")
 ANALYSIS = "Doing analysis"
 
 # The skewed corners characterise the dead time only, with res, cap and hbt typical.
@@ -341,6 +342,8 @@ xdut vin 0 lx pwm en {cell}
 .control
 tran {step} {stop} 0 {maximum}
 meas tran supply_current avg i(vsupply) from={start} to={stop}
+meas tran hs_gate_min min v(xdut.hs_gate) from={start} to={stop}
+meas tran ls_gate_max max v(xdut.ls_gate) from={start} to={stop}
 quit
 .endc
 .end
@@ -446,6 +449,9 @@ def simulate(netlist, libraries, vdd, label, folder, dead_time_only=False):
     where = "the power-down run at %s" % label
     output, _ = run_deck(powerdown_deck(netlist, libraries, vdd, label), folder / "powerdown", where)
     figures["powerdown_ua"] = -1e6 * value(output, "supply_current", where)
+    # Both switches held off: the high side's gate near VIN and the low side's near ground.
+    figures["powerdown_hs_gate_min_v"] = value(output, "hs_gate_min", where)
+    figures["powerdown_ls_gate_max_v"] = value(output, "ls_gate_max", where)
     return Result(label, figures, cost, worst)
 
 
