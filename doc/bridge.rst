@@ -215,7 +215,7 @@ ngspice's start included.
 Figures
 -------
 
-``make bridge_bench`` (2026-12-20 00:02 UTC, the extracted netlist ``build/merged/bridge.spice``)
+``make bridge_bench`` (2026-12-20 00:27 UTC, the extracted netlist ``build/merged/bridge.spice``)
 gave these figures. The skewed corners run the dead times only.
 
 .. list-table:: Bridge figures at the five corners
@@ -228,17 +228,17 @@ gave these figures. The skewed corners run the dead times only.
      - ff_cold
      - ff_hot
    * - deadtime_rise_ps
-     - 147.1
-     - 182.0
-     - 165.3
-     - 134.4
-     - 123.0
+     - 149.3
+     - 184.7
+     - 167.5
+     - 136.7
+     - 125.1
    * - deadtime_fall_ps
-     - 150.0
-     - 174.9
-     - 170.3
-     - 126.7
-     - 126.9
+     - 152.0
+     - 176.6
+     - 172.0
+     - 129.6
+     - 130.0
    * - ron_high_mohm
      - 481.0
      - 551.8
@@ -252,35 +252,47 @@ gave these figures. The skewed corners run the dead times only.
      - 468.3
      - 537.5
    * - gate_charge_pc
-     - 25.99
-     - 23.24
-     - 23.37
-     - 30.21
-     - 32.78
+     - 25.92
+     - 23.20
+     - 23.34
+     - 29.98
+     - 32.46
    * - powerdown_ua
      - 0.174
      - 0.014
      - 0.231
      - 0.179
      - 10.69
+   * - powerdown_hs_gate_min_v
+     - 1.20
+     - 1.14
+     - 1.14
+     - 1.26
+     - 1.26
+   * - powerdown_ls_gate_max_v
+     - 1e-7
+     - 7e-9
+     - 1e-7
+     - 2e-7
+     - 5e-6
    * - stress_v
      - 1.698
-     - 1.774
+     - 1.788
      - 1.680
      - 1.726
-     - 1.649
+     - 1.652
    * - vin_min_v, vin_max_v
      - 1.110, 1.312
      - 1.060, 1.235
      - 1.055, 1.235
      - 1.165, 1.389
-     - 1.160, 1.390
+     - 1.160, 1.389
    * - lx_min_v, lx_max_v
      - -0.536, 1.213
      - -0.618, 1.141
      - -0.569, 1.138
      - -0.512, 1.286
-     - -0.441, 1.285
+     - -0.443, 1.285
 
 .. list-table:: Dead time at the skewed corners, ps
    :header-rows: 1
@@ -289,33 +301,34 @@ gave these figures. The skewed corners run the dead times only.
      - rise
      - fall
    * - sf, 27 C, 1.2 V
-     - 135.8
-     - 151.7
+     - 137.9
+     - 153.8
    * - sf, -40 C, 1.26 V
-     - 137.7
-     - 148.7
+     - 139.9
+     - 151.2
    * - sf, 85 C, 1.14 V
-     - 134.4
-     - 157.4
+     - 136.2
+     - 159.6
    * - fs, 27 C, 1.2 V
-     - 159.7
-     - 145.7
+     - 162.1
+     - 147.6
    * - fs, -40 C, 1.26 V
-     - 159.7
-     - 143.6
+     - 162.3
+     - 145.5
    * - fs, 85 C, 1.14 V
-     - 159.3
-     - 150.8
+     - 161.7
+     - 152.6
 
-The dead time is 147 and 150 ps at tt. It grows by at most 35 ps at ss (ss_cold, rising edge),
-inside the 50 ps allowed, and is at least 123 ps everywhere, the skewed corners included. The
-build before this one, of the same layout, gave 149 and 152 ps at tt. Magic's rc netlists of the
-two builds name and split the wiring nodes differently; which part of the extraction moved the dead
-time was not traced.
+The dead time is 149 and 152 ps at tt. It grows by at most 35 ps at ss (ss_cold, rising edge),
+inside the 50 ps allowed, and is at least 125 ps everywhere, the skewed corners included. With EN
+low and PWM running, the high side's gate stays at VIN and the low side's within 5 uV of ground,
+so both switches are held off. One build of the same layout in between gave 147 and 150 ps at tt.
+Magic's rc netlists of the builds name and split the wiring nodes differently; which part of the
+extraction moved the dead time was not traced.
 
 The largest stress is always VDS of the high side while the low side's body diode holds LX below
-ground in the dead time. It reads 1.649 to 1.774 V, above the 1.65 V of the device_stress row at four
-corners. This bench drives LX with an ideal current of 100 mA average (peak 156 mA at 1.2 V), so
+ground in the dead time. It reads 1.652 to 1.788 V, above the 1.65 V of the device_stress row at every
+corner. This bench drives LX with an ideal current of 100 mA average (peak 156 mA at 1.2 V), so
 the converter's steady bench, which carries that row, will see the same. The undershoot lasts as
 long as the falling dead time; the fix belongs to the converter work and is listed in
 ``signoff/pending``.
@@ -362,9 +375,9 @@ chains' gates and drains.
      - 317 mohm
      - +61%
    * - gate charge per period
-     - 26.0 pC
+     - 25.9 pC
      - 26.6 pC
-     - -2.2%
+     - -2.6%
 
 The channel and the gate charge agree within 4%. The two whole on-resistances miss and stay in the
 tests as listed misses.
@@ -424,7 +437,8 @@ Cost
 ----
 
 ``make bridge_bench`` times 400 ns of the switching deck at tt on the merged netlist, one thread,
-after the corner runs, with nothing else running. The run of 2026-12-20 gave 93.1 s per simulated us
-at the bench's 10 ps maximum step and 40.0 s at the plan's budget step of 100 ps with trtol=1. The
-40 ns switching decks of the corner runs read 81 to 120 s per simulated us, ngspice's start
-included and three runs at a time.
+after the corner runs, with nothing else running. The run of 2026-12-20 00:27 UTC gave 66.3 s per
+simulated us at the bench's 10 ps maximum step and 33.4 s at the plan's budget step of 100 ps with
+trtol=1. The run at 00:02 UTC, on the same machine, gave 93.1 and 40.0 s, so these figures carry a
+spread of some tens of percent from run to run. The 40 ns switching decks of the corner runs read
+71 to 93 s per simulated us, ngspice's start included and three runs at a time.

@@ -55,7 +55,7 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Damped cap_cmim decap beside the direct part, and the binding device_stress row.
      - The bridge bench runs with the rail's 0.2 nH and 20 mohm and the planned decap, 50 pF direct
        and 150 pF through 1 ohm, and VIN stays within 1.06 and 1.39 V at every corner (``make
-       bridge_bench``, the bridge note). Its stress figure, 1.65 to 1.77 V, comes from the low side's
+       bridge_bench``, the bridge note). Its stress figure, 1.65 to 1.79 V, comes from the low side's
        body diode holding LX below ground, and stays open with the decap cell and the steady bench
        (``buck_phase:spec:device_stress``).
    * - L1
@@ -93,8 +93,8 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
        extracted netlist, keep the controller lean, budget in per-core seconds.
      - ``make build`` writes the project's extracted netlists of both switches and of the bridge with
        the fingers merged (``tests/test_extracted.py``, ``tests/test_switch_bench.py``). ``make
-       budget`` measures the switches' cost and ``make bridge_bench`` the bridge's, 93 s per
-       simulated us at the bench's 10 ps step and 40 at the budget's 100 ps step on one core.
+       budget`` measures the switches' cost and ``make bridge_bench`` the bridge's, 66 to 93 s per
+       simulated us at the bench's 10 ps step and 33 to 40 at the budget's 100 ps step on one core.
    * - B2
      - Even at 40 s/us, CI on 2 cores needs 80 to 130 minutes.
      - high

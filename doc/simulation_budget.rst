@@ -176,7 +176,8 @@ The bridge
 
 ``make bridge_bench`` times 400 ns of the bridge's switching deck at tt on its extracted netlist
 (56 merged MOS instances, 2 rppd bars, 169 capacitors and 182 resistors), one thread, after the
-corner runs. Its run of 2026-12-20 gave 93.1 s per simulated us at the bench's 10 ps maximum step and
-40.0 s at the budget's 100 ps step with trtol=1. The whole converter must run at
-70 s/us on 2 cores, so the bridge alone takes more than half of that ceiling at the budget step.
+corner runs. Its run of 2026-12-20 00:27 UTC gave 66.3 s per simulated us at the bench's 10 ps
+maximum step and 33.4 s at the budget's 100 ps step with trtol=1; an earlier run gave 93.1 and
+40.0 s. The whole converter must run at 70 s/us on 2 cores, so the bridge alone takes about half
+of that ceiling at the budget step.
 ``plugrid:budget:top_cost`` stays open until the top is measured.

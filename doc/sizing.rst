@@ -160,7 +160,7 @@ The model sums the ripple's harmonics in the ladder's resistance, which levels o
 
 The bridge issue measured two of the four allowances on the extracted bridge (see the bridge note).
 
-- The dead time is 147 and 150 ps at tt, at most 182 ps at ss and at least 123 ps at ff.
+- The dead time is 149 and 152 ps at tt, at most 185 ps at ss and at least 125 ps at ff.
 - The wiring is 134 mohm in the high side and 236 mohm in the low side, not 30 mohm. With those
   values the sizing finds no pair of widths that passes the duty margin within the leakage budget,
   and the drawn widths keep a margin of 0.050. ``signoff/pending`` lists this as
