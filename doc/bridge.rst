@@ -396,8 +396,8 @@ Magic's full rc netlist
 -----------------------
 
 We ran the bench once at tt on Magic's rc netlist of the bridge, every finger its own device with
-its wiring resistors (``build/extracted_rc/bridge.spice`` of the build before the last, copied
-aside), with ``python -m plugrid.sim.bridge_bench --netlist ... --corners tt``. It took 11.6 minutes
+its wiring resistors (``build/extracted_rc/bridge.spice`` of a build on 2026-12-19, copied aside,
+whose merged netlist gives the same figures as the last run above), with ``python -m plugrid.sim.bridge_bench --netlist ... --corners tt``. It took 11.6 minutes
 for the 40 ns switching deck alone, 17,380 s per simulated us, which is why sign-off runs the merged
 netlist.
 
