@@ -3,8 +3,9 @@ import sys
 from pathlib import Path
 
 from plugrid.prims.assembly import Assembly
+from plugrid.prims.base import GATE_BAR_FAR
 from plugrid.prims.driver import Driver
-from plugrid.prims.switch import Switch
+from plugrid.prims.switch import SPINE_GAP as SWITCH_SPINE_GAP, SPINE_WIDTH as SWITCH_SPINE_WIDTH, Switch
 from plugrid.sizing import bridge, devices
 
 # FLOORPLAN (nm)
@@ -144,8 +145,7 @@ class Bridge:
     def bulk_ties(self):
         """The high side's NWell ties on VIN and the low side's substrate ties on VSS, from their source bands."""
         for side, switch in self.switches.items():
-            y = self.origin[side]
-            spine = (switch.row_width + 400, switch.row_width + 1400)
+            spine = (switch.row_width + SWITCH_SPINE_GAP, switch.row_width + SWITCH_SPINE_GAP + SWITCH_SPINE_WIDTH)
             for band_net, box in self.bands[side]:
                 if band_net != "S":
                     continue
@@ -161,13 +161,13 @@ class Bridge:
             driver.place()
             loaded = cell.load(driver)
             box = loaded.bbox()
-            spine_left, spine_right = -1400, -400
+            spine_left, spine_right = -SWITCH_SPINE_GAP - SWITCH_SPINE_WIDTH, -SWITCH_SPINE_GAP
             part = cell.place(driver, spine_left - DRIVER_GAP - box.right, self.origin[side] + DRIVER_RISE)
             self.driver_parts[side] = part
             out = part.port("OUT")
             switch = self.switches[side]
-            spine = (spine_left, self.origin[side] + switch.row_y[0] - 480,
-                     spine_right, self.origin[side] + switch.row_y[-1] + switch.finger + 480)
+            spine = (spine_left, self.origin[side] + switch.row_y[0] - GATE_BAR_FAR,
+                     spine_right, self.origin[side] + switch.row_y[-1] + switch.finger + GATE_BAR_FAR)
             cell.box("Metal2", out[0], out[1], spine_right, out[3])
             cell.vias("Via1", *spine)
 
