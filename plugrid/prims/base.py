@@ -140,3 +140,18 @@ def write_gds(design, path, tech, extra=(), labels=()):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return path
+
+
+class Drawn:
+    """The writer that a laygo2 primitive shares: its design, klayout.db extras and labels, and its netlist."""
+
+    def write(self, gds_path, spice_path=None):
+        """Write the GDS, and the netlist where a path is given."""
+        if self.design is None:
+            self.place()
+        gds_path = write_gds(self.design, gds_path, self.tech, self.extra, self.labels)
+        if spice_path:
+            spice_path = Path(spice_path)
+            spice_path.parent.mkdir(parents=True, exist_ok=True)
+            spice_path.write_text(self.spice())
+        return gds_path, spice_path

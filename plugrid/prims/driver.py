@@ -1,12 +1,11 @@
 """Inverter, two-input gates and the tapered driver: NMOS and PMOS rows on one gate gap, between tapped rails."""
 import math
-from pathlib import Path
 from typing import NamedTuple
 
 from laygo2.object.database import Design
 
 from plugrid.prims.base import (CONTACT_FAR, CONTACT_NEAR, GATE_BAR_FAR, GATE_BAR_NEAR, POLY_FAR, POLY_NEAR,
-                                PrimitiveError, technology, track_grid, write_gds)
+                                Drawn, PrimitiveError, technology, track_grid)
 from plugrid.tech import kit
 
 TEMPLATE_WIDTHS = (1, 2, 5, 10, 20)
@@ -118,7 +117,7 @@ def frame_of(stages):
 
 
 # SHARED DRAWING
-class Cell:
+class Cell(Drawn):
     """Drawing steps that the inverter chain and the gates share, and the writer."""
 
     def __init__(self, name, frame, tech=None):
@@ -270,18 +269,6 @@ class Cell:
 
     def activ_right(self, x, fingers):
         return x + fingers * self.pitch + 2 * self.column_offset
-
-    # OUTPUT
-    def write(self, gds_path, spice_path=None):
-        """Write the GDS, and the netlist where a path is given."""
-        if self.design is None:
-            self.place()
-        gds_path = write_gds(self.design, gds_path, self.tech, self.extra, self.labels)
-        if spice_path:
-            spice_path = Path(spice_path)
-            spice_path.parent.mkdir(parents=True, exist_ok=True)
-            spice_path.write_text(self.spice())
-        return gds_path, spice_path
 
 
 # INVERTER CHAIN

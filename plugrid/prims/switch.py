@@ -1,11 +1,10 @@
 """Power switch: rows of two-finger units with taps, a gate bus and a strap mesh."""
 import math
-from pathlib import Path
 
 from laygo2.object.database import Design
 
 from plugrid.prims.base import (CONTACT_FAR, CONTACT_NEAR, GATE_BAR_FAR, GATE_BAR_NEAR, POLY_FAR, POLY_NEAR,
-                                PrimitiveError, technology, track_grid, write_gds)
+                                Drawn, PrimitiveError, technology, track_grid)
 from plugrid.tech import kit
 
 STRAP_ORDER = ["Metal3", "Metal4", "Metal5"]
@@ -42,7 +41,7 @@ def parse_straps(straps):
     return names
 
 
-class Switch:
+class Switch(Drawn):
     """A power MOS of wtotal um in equal fingers, with taps and straps joining every source and drain."""
 
     def __init__(self, dev, wtotal, fingers, straps="M3,M4", name=None, rows=None, tech=None, paired=False):
@@ -296,13 +295,3 @@ class Switch:
                 ".ends %s\n" % (self.name, model, self.wtotal, self.fingers, self.name, model,
                                 self.wtotal, self.fingers, self.name))
 
-    def write(self, gds_path, spice_path=None):
-        """Write the GDS, and the netlist where a path is given."""
-        if self.design is None:
-            self.place()
-        gds_path = write_gds(self.design, gds_path, self.tech, self.extra, self.labels)
-        if spice_path:
-            spice_path = Path(spice_path)
-            spice_path.parent.mkdir(parents=True, exist_ok=True)
-            spice_path.write_text(self.spice())
-        return gds_path, spice_path
