@@ -237,6 +237,16 @@ def test_schematic_resistance_is_the_sizing_channel(schematic_tt, figure, kind, 
     assert measured(schematic_tt, figure) == pytest.approx(1e3 * channel(kind, width), rel=0.10)
 
 
+def test_schematic_high_side_resistance_matches_the_sizing(schematic_tt):
+    assert measured(schematic_tt, "ron_high_mohm") == pytest.approx(1e3 * sizing_point().high_side_resistance, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="schematic at tt: 282.1 mohm against 317.4 mohm from the sizing (-11.1%); "
+                   "the schematic has no wiring while the sizing adds its 30 mohm allowance")
+def test_schematic_low_side_resistance_matches_the_sizing(schematic_tt):
+    assert measured(schematic_tt, "ron_low_mohm") == pytest.approx(1e3 * sizing_point().low_side_resistance, rel=0.10)
+
+
 def test_schematic_gate_charge_matches_the_sizing(schematic_tt):
     assert measured(schematic_tt, "gate_charge_pc") == pytest.approx(1e12 * sizing_charge(), rel=0.10)
 
