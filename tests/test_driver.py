@@ -82,6 +82,16 @@ def test_driver_refusals(args, words):
     assert words in refusal(lambda: Driver(*args))
 
 
+@pytest.mark.parametrize("args, words", [
+    ((3, 3.0, 2.0, None, 0.0), "foot"),
+    ((3, 3.0, 2.0, None, 200.0), "wider than the last stage"),
+    ((1, 3.0, 2.0, True, None), "single stage"),
+])
+def test_driver_refuses_a_foot_or_pre_it_cannot_draw(args, words):
+    stages, taper, first, pre, foot = args
+    assert words in refusal(lambda: Driver(stages, taper, first, foot=foot, pre=bool(pre)))
+
+
 def test_driver_limits_just_inside():
     assert Driver(2, 1.0001).drawn == [Stage(2, 1, 2), Stage(2, 1, 2)]
     assert Driver(1, 3.0).stages == 1
@@ -149,6 +159,7 @@ def layout_fingers(probe, frame):
 
 @pytest.mark.parametrize("cell", [lambda: Driver(6, 3.196, 2.0, name="driver_hs"),
                                   lambda: Driver(5, 3.29, 2.0, name="driver_ls"),
+                                  lambda: Driver(4, 3.0, 2.0, foot=50.0, pre=True),
                                   lambda: Inverter(2, 4), lambda: Nand2(5, 5), lambda: Nor2(2, 10)])
 def test_fingers_in_the_layout_match_the_netlist(tmp_path, cell):
     cell = cell()
@@ -157,6 +168,8 @@ def test_fingers_in_the_layout_match_the_netlist(tmp_path, cell):
 
 
 @pytest.mark.parametrize("cell, ports", [(lambda: Driver(5, 3.29), ["IN", "OUT", "VDD", "VSS"]),
+                                         (lambda: Driver(4, 3.0, foot=50.0), ["IN", "ARM", "OUT", "VDD", "VSS"]),
+                                         (lambda: Driver(4, 3.0, pre=True), ["IN", "PRE", "OUT", "VDD", "VSS"]),
                                          (lambda: Inverter(2, 4), ["IN", "OUT", "VDD", "VSS"]),
                                          (lambda: Nand2(2, 2), ["A", "B", "Y", "VDD", "VSS"]),
                                          (lambda: Nor2(2, 20), ["A", "B", "Y", "VDD", "VSS"])])
@@ -215,3 +228,23 @@ def test_gate_connections_follow_the_netlist(tmp_path, cell):
         found[(family, gate)] = sides
     assert found == expected
     assert len(inner) == 1
+
+
+def test_foot_sits_under_the_last_pull_down(tmp_path):
+    # The last stage's NMOS sources and the foot's drains are one unlabelled net, the foot's gates
+    # are ARM and its sources VSS, and the last stage's gates are PRE.
+    driver = Driver(4, 3.0, 2.0, foot=50.0, pre=True)
+    probe, netlist = built(tmp_path, driver)
+    assert "XMN4 OUT PRE FOOT VSS" in netlist and "XMF FOOT ARM VSS VSS" in netlist
+    last_x, last = driver.origins()[-1], driver.drawn[-1]
+    nmos = [b for b in probe.gate_boxes() if b.top <= driver.frame.nmos_top]
+    sides = {}
+    for box in nmos:
+        if box.left < last_x:
+            continue
+        gate = probe.net_name(probe.poly, box.center())
+        names = {probe.net_name(probe.sd, kdb.Point(x, box.center().y)) for x in (box.left - 100, box.right + 100)}
+        sides.setdefault(gate, set()).update(names)
+    inner = [name for name in sides["PRE"] if name.startswith("$")]
+    assert len(inner) == 1 and sides["PRE"] == {"OUT", inner[0]}
+    assert sides["ARM"] == {inner[0], "VSS"}

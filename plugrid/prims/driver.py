@@ -35,6 +35,14 @@ VIA_PITCH = 480
 TAP_STEP = 2040
 STRAP_WIDTH = 2000
 OVERLAP = 100
+# The foot of the last stage: its Metal2 pads stop this far below the NMOS top, clear of the output
+# bar in the gate gap, each pad a Via1 and a Via2 one step apart.
+FOOT_CLEARANCE = 400
+FOOT_GAP = 1000
+FOOT_PAD = 700
+FOOT_PAD_PITCH = 1200
+FOOT_VIA_STEP = 250
+VIA_HALF = 95
 
 # LATCH-UP TIES
 # The ntap row under VDD keeps P+ active within LU.a only up to a 10 um PMOS finger. A taller PMOS
@@ -194,12 +202,13 @@ class Cell(Drawn):
             low, high = activ[1] - OVERLAP, rail[0] + OVERLAP
         self.extra.append(("Metal1", "drawing", (column - self.column_half, low, column + self.column_half, high)))
 
-    def gate_poly(self, gates):
-        """Each gate carried through the gap from the NMOS to the PMOS above it."""
+    def gate_poly(self, gates, top=None):
+        """Each gate carried through the gap from the NMOS to the PMOS above it, or up to top."""
         frame = self.frame
+        top = frame.pmos_bottom if top is None else top
         for x in gates:
             self.extra.append(("GatPoly", "drawing", (x - self.gate_half, frame.nmos_top,
-                                                      x + self.gate_half, frame.pmos_bottom)))
+                                                      x + self.gate_half, top)))
 
     def gate_contacts(self, gates, metal_left, metal_right):
         """A poly bar over the gates with one contact each, under a Metal1 bar from metal_left to metal_right."""
@@ -273,7 +282,13 @@ class Cell(Drawn):
 
 # INVERTER CHAIN
 class Chain(Cell):
-    """Inverters left to right on one frame, each output wired to the next input."""
+    """Inverters left to right on one frame, each output wired to the next input.
+
+    A foot, where drawn, is an NMOS in series under the last stage's pull-down, gated by ARM, and
+    the last stage's NMOS sources join its drains instead of VSS. pre labels the last stage's input PRE.
+    """
+    foot = None
+    pre = False
 
     def __init__(self, drawn, name, tech=None):
         self.drawn = list(drawn)
@@ -318,8 +333,10 @@ class Chain(Cell):
             self.row("nmos", stage.nmos_finger, stage.fingers, x, nmos[0], "mn%d" % (k + 1))
             self.row("pmos", stage.pmos_finger, stage.fingers, x, pmos[0], "mp%d" % (k + 1))
             columns = self.columns(x, stage.fingers)
+            footed = self.foot is not None and k + 1 == len(self.drawn)
             for column in columns[0::2]:
-                self.to_rail(column, nmos, frame.vss)
+                if not footed:
+                    self.to_rail(column, nmos, frame.vss)
                 self.to_rail(column, pmos, frame.vdd)
             drains = columns[1::2]
             for index, column in enumerate(drains):
@@ -331,7 +348,9 @@ class Chain(Cell):
                 self.labels.append(("IN", "Metal1", (left, bar[1], left + self.pitch, bar[3])))
             if k + 1 < len(self.drawn):
                 following = origins[k + 1]
-                self.output_bar("output%d" % (k + 1), drains[0], following, via_x=following)
+                box = self.output_bar("output%d" % (k + 1), drains[0], following, via_x=following)
+                if self.pre and k + 2 == len(self.drawn):
+                    self.labels.append(("PRE", "Metal2", box))
         last_x, last = origins[-1], self.drawn[-1]
         right = self.finish(last_x, last)
         self.rails(left, right, (ORIGIN, self.activ_right(last_x, last.fingers)), ties)
@@ -344,23 +363,37 @@ class Chain(Cell):
         self.labels.append(("OUT", "Metal2", (right - self.pitch, box[1], right, box[3])))
         return right
 
+    def ports(self):
+        return ["IN"] + (["ARM"] if self.foot else []) + (["PRE"] if self.pre else []) + ["OUT", "VDD", "VSS"]
+
     def spice(self):
         count = len(self.drawn)
         lines = ["* %s: %s, written by plugrid" % (self.name, self.summary()),
-                 ".subckt %s IN OUT VDD VSS" % self.name]
+                 ".subckt %s %s" % (self.name, " ".join(self.ports()))]
         for k, stage in enumerate(self.drawn):
             source = "IN" if k == 0 else "OUT%d" % k
+            if self.pre and k + 1 == count and k > 0:
+                source = "PRE"
             drain = "OUT" if k == count - 1 else "OUT%d" % (k + 1)
-            lines.append("XMN%d %s %s VSS VSS %s w=%gu l=0.13u ng=%d m=1"
-                         % (k + 1, drain, source, NMOS_MODEL, stage.nmos, stage.fingers))
+            if self.pre and k + 2 == count:
+                drain = "PRE"
+            footed = self.foot is not None and k + 1 == count
+            lines.append("XMN%d %s %s %s VSS %s w=%gu l=0.13u ng=%d m=1"
+                         % (k + 1, drain, source, "FOOT" if footed else "VSS", NMOS_MODEL, stage.nmos, stage.fingers))
             lines.append("XMP%d %s %s VDD VDD %s w=%gu l=0.13u ng=%d m=1"
                          % (k + 1, drain, source, PMOS_MODEL, stage.pmos, stage.fingers))
+        if self.foot is not None:
+            lines.append("XMF FOOT ARM VSS VSS %s w=%gu l=0.13u ng=%d m=1"
+                         % (NMOS_MODEL, self.foot.nmos, self.foot.fingers))
         lines.append(".ends %s" % self.name)
         return "\n".join(lines) + "\n"
 
     def summary(self):
         fingers = ", ".join("%d x %g" % (s.fingers, s.nmos_finger) for s in self.drawn)
-        return "%d inverters of NMOS fingers %s um, each PMOS finger twice as wide" % (len(self.drawn), fingers)
+        text = "%d inverters of NMOS fingers %s um, each PMOS finger twice as wide" % (len(self.drawn), fingers)
+        if self.foot is not None:
+            text += ", the last on a foot of %d x %g um" % (self.foot.fingers, self.foot.nmos_finger)
+        return text
 
 
 class Inverter(Chain):
@@ -379,7 +412,7 @@ class Inverter(Chain):
 class Driver(Chain):
     """A tapered chain of inverters whose NMOS targets are first_nmos * taper**k um."""
 
-    def __init__(self, stages, taper, first_nmos=2.0, name=None, tech=None):
+    def __init__(self, stages, taper, first_nmos=2.0, name=None, tech=None, foot=None, pre=False):
         try:
             count = float(stages)
             taper = float(taper)
@@ -398,13 +431,24 @@ class Driver(Chain):
                 drawn.append(drawn_stage(target))
             except PrimitiveError as error:
                 raise PrimitiveError("stage %d: %s" % (k + 1, error)) from None
+        if foot is not None:
+            try:
+                self.foot = drawn_stage(foot)
+            except PrimitiveError as error:
+                raise PrimitiveError("foot: %s" % error) from None
+            if self.foot.nmos_finger > drawn[-1].nmos_finger:
+                raise PrimitiveError("foot fingers of %g um are wider than the last stage's %g um"
+                                     % (self.foot.nmos_finger, drawn[-1].nmos_finger))
+        if pre and self.stages < 2:
+            raise PrimitiveError("a single stage has no last-stage input apart from IN")
+        self.pre = bool(pre)
         name = name or "driver_%d_%s" % (self.stages, label_number(taper))
         super().__init__(drawn, name, tech)
 
     @classmethod
-    def from_chain(cls, chain, name=None, tech=None):
+    def from_chain(cls, chain, name=None, tech=None, foot=None, pre=False):
         """The drawn form of a plugrid.sizing.bridge.Driver."""
-        return cls(chain.stages, chain.taper, chain.nmos[0], name=name, tech=tech)
+        return cls(chain.stages, chain.taper, chain.nmos[0], name=name, tech=tech, foot=foot, pre=pre)
 
     def finish(self, x, stage):
         """A vertical Metal2 strap right of the last stage, OUT, that the bridge joins to a gate bus."""
@@ -416,7 +460,58 @@ class Driver(Chain):
                           STRAP_WIDTH, STRAP_WIDTH, 0, 0, vlayer="Metal2")
         self.design.route(grid=grid, mn=[[0, 0], [0, 1]])
         self.labels.append(("OUT", "Metal2", (strap_left, frame.nmos_bottom, strap_left + STRAP_WIDTH, frame.pmos_top)))
-        return strap_left + STRAP_WIDTH + self.pitch
+        right = strap_left + STRAP_WIDTH + self.pitch
+        if self.foot is not None:
+            right = self.draw_foot(x, stage, right + FOOT_GAP)
+        return right
+
+    def draw_foot(self, last_x, last, start):
+        """The foot right of the OUT strap, its Metal1 gate bar ARM, and the Metal3 bus FOOT to the last stage."""
+        frame, foot = self.frame, self.foot
+        x = -(-start // self.pitch) * self.pitch
+        nmos = (frame.nmos_top - 1000 * foot.nmos_finger, frame.nmos_top)
+        self.row("nmos", foot.nmos_finger, foot.fingers, x, nmos[0], "mfoot")
+        columns = self.columns(x, foot.fingers)
+        self.foot_sources = columns[0::2]
+        for column in self.foot_sources:
+            self.to_rail(column, nmos, frame.vss)
+        gates = self.gates(x, foot.fingers)
+        self.gate_poly(gates, top=frame.gap(POLY_NEAR, POLY_FAR)[1])
+        bar = self.gate_contacts(gates, gates[0] - METAL_PAD, gates[-1] + METAL_PAD)
+        # ARM rides on Metal2 and Metal3 bars over the gate bar, with a Via1 and a Via2 on every
+        # source column, so that a 660 um gate is not fed through single cuts.
+        middle = (bar[1] + bar[3]) // 2
+        arm = (bar[0], middle - self.landing, bar[2], middle + self.landing)
+        # The end columns lie past the gate bar's ends, so only the inner ones carry cuts.
+        for column in self.foot_sources[1:-1]:
+            for cut in ("Via1", "Via2"):
+                self.extra.append((cut, "drawing", (column - VIA_HALF, middle - VIA_HALF,
+                                                    column + VIA_HALF, middle + VIA_HALF)))
+        self.extra.append(("Metal2", "drawing", arm))
+        self.extra.append(("Metal3", "drawing", arm))
+        self.labels.append(("ARM", "Metal3", arm))
+
+        # FOOT BUS
+        # Short Metal2 pads carry Via1 and Via2 on each column, since a Metal2 strip between the
+        # drain strips would stand closer than M2.e allows over a long run.
+        low = frame.nmos_top - 1000 * min(foot.nmos_finger, last.nmos_finger)
+        high = frame.nmos_top - FOOT_CLEARANCE
+        taps = self.columns(last_x, last.fingers)[0::2] + columns[1::2]
+        count = (high - low - FOOT_PAD) // FOOT_PAD_PITCH + 1
+        first = low + (high - low - (count - 1) * FOOT_PAD_PITCH - FOOT_PAD) // 2
+        first -= first % self.tech.grid
+        for column in taps:
+            for k in range(count):
+                bottom = first + k * FOOT_PAD_PITCH
+                lower, upper = bottom + FOOT_PAD // 2 - FOOT_VIA_STEP // 2, bottom + FOOT_PAD // 2 + FOOT_VIA_STEP // 2
+                self.extra.append(("Metal1", "drawing", (column - self.landing, lower - self.landing_height,
+                                                         column + self.landing, lower + self.landing_height)))
+                self.extra.append(("Via1", "drawing", (column - VIA_HALF, lower - VIA_HALF, column + VIA_HALF, lower + VIA_HALF)))
+                self.extra.append(("Metal2", "drawing", (column - self.landing, bottom, column + self.landing, bottom + FOOT_PAD)))
+                self.extra.append(("Via2", "drawing", (column - VIA_HALF, upper - VIA_HALF, column + VIA_HALF, upper + VIA_HALF)))
+        self.extra.append(("Metal3", "drawing", (taps[0] - self.landing, first, taps[-1] + self.landing,
+                                                 first + (count - 1) * FOOT_PAD_PITCH + FOOT_PAD)))
+        return x + (foot.fingers + 2) * self.pitch
 
 
 # TWO-INPUT GATES
