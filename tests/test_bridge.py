@@ -15,6 +15,7 @@ from plugrid.prims import driver as driver_module
 from plugrid.sizing import bridge, devices
 
 BRIDGE_GDS = ROOT / "build" / "gds" / "bridge.gds"
+FOOT = re.compile(r"^XMF foot ARM VSS VSS sg13_lv_nmos w=([\d.]+)u l=0.13u ng=(\d+) m=1$", re.M)
 INSTANCE = re.compile(r"^XM(P|N)(\d+) (\S+) (\S+) \S+ \S+ sg13_lv_(pmos|nmos) w=([\d.]+)u l=0.13u ng=(\d+) m=1$")
 
 
@@ -60,7 +61,9 @@ def test_driver_schematic_draws_the_sized_chain(side, cell):
     netlist = ROOT / "build" / "netlists" / ("%s.spice" % cell)
     assert netlist.exists(), "run make build first"
     chain = bridge.drivers(*bridge.DRAWN_WIDTHS, devices.load(), bridge.Design())[side]
-    drawn = driver_module.Driver.from_chain(chain, name=cell)
+    # The high side's last pull-down stands on a foot as wide as itself, gated by the low side's last-stage input.
+    foot = chain.nmos[-1] if side == 0 else None
+    drawn = driver_module.Driver.from_chain(chain, name=cell, foot=foot, pre=side == 1)
     assert chain.stages == bridge.Design().driver_stages[side]
     found = {}
     for line in netlist.read_text().splitlines():
@@ -72,6 +75,11 @@ def test_driver_schematic_draws_the_sized_chain(side, cell):
         expected[("nmos", k)] = (stage.fingers * stage.nmos_finger, stage.fingers)
         expected[("pmos", k)] = (stage.fingers * stage.pmos_finger, stage.fingers)
     assert found == expected
+    feet = FOOT.findall(netlist.read_text())
+    if drawn.foot is None:
+        assert feet == []
+    else:
+        assert feet == [("%g" % drawn.foot.nmos, "%d" % drawn.foot.fingers)]
 
 
 def test_chains_keep_their_parity():

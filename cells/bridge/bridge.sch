@@ -16,11 +16,13 @@ C {lab_pin.sym} -60 -120 0 0 {name=l7 lab=hs_in}
 C {lab_pin.sym} -60 -100 0 0 {name=l8 lab=VIN}
 C {lab_pin.sym} -60 -80 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 60 -120 0 1 {name=l10 lab=hs_gate}
+C {lab_pin.sym} 60 -80 0 1 {name=l23 lab=ls_pre}
 C {driver_ls/driver_ls.sym} 0 100 0 0 {name=xdriver_ls}
 C {lab_pin.sym} -60 80 0 0 {name=l11 lab=ls_in}
 C {lab_pin.sym} -60 100 0 0 {name=l12 lab=VIN}
 C {lab_pin.sym} -60 120 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 60 80 0 1 {name=l14 lab=ls_gate}
+C {lab_pin.sym} 60 120 0 1 {name=l24 lab=ls_pre}
 C {hs_switch/hs_switch.sym} 240 -100 0 0 {name=xhs_switch}
 C {lab_pin.sym} 240 -160 0 0 {name=l15 lab=LX}
 C {lab_pin.sym} 180 -100 0 0 {name=l16 lab=hs_gate}

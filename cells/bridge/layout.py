@@ -2,9 +2,12 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
+
 from plugrid.prims.assembly import Assembly
-from plugrid.prims.base import GATE_BAR_FAR
+from plugrid.prims.base import GATE_BAR_FAR, PrimitiveError
 from plugrid.prims.driver import Driver
+from plugrid.prims.row import drop
 from plugrid.prims.switch import SPINE_GAP as SWITCH_SPINE_GAP, SPINE_WIDTH as SWITCH_SPINE_WIDTH, Switch
 from plugrid.sizing import bridge, devices
 
@@ -29,6 +32,12 @@ DEADTIME_Y = 10000
 # The high-side input climbs on Metal3 this far left of its driver; the low-side one runs on Metal2.
 INPUT_CLIMB = 3000
 WIRE = 400
+# The high-side driver's OUT joins the gate spine on Metal2 above its foot, this far over the foot's
+# gate bar; the low side's last-stage input climbs to that bar on a Metal4 strap this wide.
+FOOT_CLEARANCE = 1000
+ARM_WIDTH = 6000
+# The wide Metal2 from a driver's OUT to its gate spine keeps M2.f from the Metal2 over the rails.
+RAIL_CLEARANCE = 200
 # The power-path windows start this far left of the switches, past their gate spines.
 WINDOW_MARGIN = 2000
 
@@ -95,8 +104,8 @@ class Bridge:
                           paired=True),
         }
         chains = bridge.drivers(high_width, low_width, table, bridge.Design())
-        self.drivers = {"high": Driver.from_chain(chains[0], name="driver_hs"),
-                        "low": Driver.from_chain(chains[1], name="driver_ls")}
+        self.drivers = {"high": Driver.from_chain(chains[0], name="driver_hs", foot=chains[0].nmos[-1]),
+                        "low": Driver.from_chain(chains[1], name="driver_ls", pre=True)}
         self.supply = {"high": "VIN", "low": "VSS"}
         self.origin = {"high": HIGH_SIDE_Y, "low": 0}
 
@@ -111,6 +120,7 @@ class Bridge:
         self.gate_drivers()
         self.place_deadtime()
         self.spines()
+        self.rails()
         self.inputs()
         return cell
 
@@ -168,8 +178,40 @@ class Bridge:
             switch = self.switches[side]
             spine = (spine_left, self.origin[side] + switch.row_y[0] - GATE_BAR_FAR,
                      spine_right, self.origin[side] + switch.row_y[-1] + switch.finger + GATE_BAR_FAR)
-            cell.box("Metal2", out[0], out[1], spine_right, out[3])
+            bottom = out[1] + RAIL_CLEARANCE
+            if driver.foot is not None:
+                bottom = part.port("ARM")[3] + FOOT_CLEARANCE
+            cell.box("Metal2", out[0], bottom, spine_right, out[3] - RAIL_CLEARANCE)
             cell.vias("Via1", *spine)
+        self.arm()
+
+    def arm(self):
+        """The low side's last-stage input PRE up to the high side's foot gate ARM, on a Metal4 strap."""
+        cell = self.cell
+        pre = self.driver_parts["low"].port("PRE")
+        arm = self.driver_parts["high"].port("ARM")
+        left, right = max(pre[0], arm[0]) + WIRE, min(pre[2], arm[2]) - WIRE
+        if right - left < ARM_WIDTH:
+            raise PrimitiveError("the PRE bar of the low-side driver and the ARM bar of the high-side one overlap "
+                                 "by less than %d nm" % ARM_WIDTH)
+        x0 = (left + right - ARM_WIDTH) // 2
+        x1 = x0 + ARM_WIDTH
+        cell.stack("Metal2", "Metal4", x0, pre[1], x1, pre[3])
+        cell.stack("Metal3", "Metal4", x0, arm[1], x1, arm[3])
+        cell.box("Metal4", x0, pre[1], x1, arm[3])
+
+    def rails(self):
+        """Metal2 and Metal3 over both Metal1 rails of each driver, and Metal2 over their way from the spines.
+
+        Metal3 stays within the drivers, clear of the high-side input that climbs beside them.
+        """
+        cell = self.cell
+        for part in self.driver_parts.values():
+            for net in ("VDD", "VSS"):
+                rail = part.port(net)
+                spine = self.spine_x["VIN" if net == "VDD" else "VSS"]
+                cell.stack("Metal1", "Metal2", spine[1], rail[1], rail[2], rail[3])
+                cell.stack("Metal2", "Metal3", *rail)
 
     # SUPPLY SPINES
     def spines(self):
@@ -194,11 +236,7 @@ class Bridge:
                     cell.box("Metal1", x0, rail[1], rail[0], rail[3])
                 else:
                     cell.box("Metal1", rail[2], rail[1], x1, rail[3])
-                # A square stack keeps the via count, and so the share that the check gives this
-                # branch of the supply, to what its metal carries.
-                centre = (x0 + x1) // 2
-                height = rail[3] - rail[1]
-                cell.stack("Metal1", "TopMetal1", centre - height // 2, rail[1], centre + height // 2, rail[3])
+                cell.stack("Metal1", "TopMetal1", x0, rail[1], x1, rail[3])
 
     # DEAD-TIME CELL
     def place_deadtime(self):

@@ -124,54 +124,6 @@ C {lab_pin.sym} 220 130 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 190 0 1 {name=l53 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 180 160 0 0 {name=l54 sig_type=std_logic lab=fast_b}
 C {lab_pin.sym} 220 160 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MND1A
-l=0.13u
-w=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 130 0 1 {name=l57 sig_type=std_logic lab=delay1_r}
-C {lab_pin.sym} 420 190 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 160 0 0 {name=l59 sig_type=std_logic lab=pwm_e}
-C {lab_pin.sym} 420 160 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MPD1A
-l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 130 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 190 0 1 {name=l63 sig_type=std_logic lab=delay1_r}
-C {lab_pin.sym} 580 160 0 0 {name=l64 sig_type=std_logic lab=pwm_e}
-C {lab_pin.sym} 620 160 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MND1B
-l=0.13u
-w=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 130 0 1 {name=l67 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 820 190 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 160 0 0 {name=l69 sig_type=std_logic lab=delay1_c}
-C {lab_pin.sym} 820 160 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=MPD1B
-l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 130 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 190 0 1 {name=l73 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 980 160 0 0 {name=l74 sig_type=std_logic lab=delay1_c}
-C {lab_pin.sym} 1020 160 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=MND2A
 l=0.13u
 w=2u
@@ -220,34 +172,22 @@ C {lab_pin.sym} 220 290 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 350 0 1 {name=l93 sig_type=std_logic lab=delay2}
 C {lab_pin.sym} 180 320 0 0 {name=l94 sig_type=std_logic lab=delay2_c}
 C {lab_pin.sym} 220 320 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MNHSA
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MNHS
 l=0.13u
-w=5u
-ng=1
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 290 0 1 {name=l97 sig_type=std_logic lab=xhs}
+C {lab_pin.sym} 420 290 0 1 {name=l97 sig_type=std_logic lab=HS}
 C {lab_pin.sym} 420 350 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 320 0 0 {name=l99 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 420 320 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MNHSB
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MPHS
 l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 290 0 1 {name=l102 sig_type=std_logic lab=HS}
-C {lab_pin.sym} 620 350 0 1 {name=l103 sig_type=std_logic lab=xhs}
-C {lab_pin.sym} 580 320 0 0 {name=l104 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 620 320 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MPHSA
-l=0.13u
-w=5u
-ng=1
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -256,18 +196,6 @@ C {lab_pin.sym} 820 290 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 350 0 1 {name=l108 sig_type=std_logic lab=HS}
 C {lab_pin.sym} 780 320 0 0 {name=l109 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 820 320 0 1 {name=l110 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=MPHSB
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 290 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 350 0 1 {name=l113 sig_type=std_logic lab=HS}
-C {lab_pin.sym} 980 320 0 0 {name=l114 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 1020 320 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MNLOA
 l=0.13u
 w=2u
@@ -364,18 +292,6 @@ C {lab_pin.sym} 1020 450 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 510 0 1 {name=l153 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 980 480 0 0 {name=l154 sig_type=std_logic lab=low_b}
 C {lab_pin.sym} 1020 480 0 1 {name=l155 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MC1
-l=1u
-w=4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 450 0 1 {name=l157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 510 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 480 0 0 {name=l159 sig_type=std_logic lab=delay1_c}
-C {lab_pin.sym} 1220 480 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MC2
 l=1u
 w=4u
@@ -388,17 +304,6 @@ C {lab_pin.sym} 1420 450 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 510 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 480 0 0 {name=l164 sig_type=std_logic lab=delay2_c}
 C {lab_pin.sym} 1420 480 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R1
-w=0.5e-6
-l=3.15e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 770 0 0 {name=l167 sig_type=std_logic lab=delay1_r}
-C {lab_pin.sym} 0 830 0 0 {name=l168 sig_type=std_logic lab=delay1_c}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R2
 w=0.5e-6
 l=6.75e-6

@@ -7,13 +7,13 @@ from plugrid.prims.assembly import Assembly
 from plugrid.prims.driver import Inverter, Nand2, Nor2
 from plugrid.prims.row import RcLoad, Row, drop, wire
 
-# DELAY ELEMENTS
-# R1 and R2 into the moscaps set the dead time; extraction retunes the rppd lengths here.
-RESISTORS = {"R1": "rppd_3u15", "R2": "rppd_6u75"}
+# DELAY ELEMENT
+# R2 into the moscap sets the falling dead time; extraction retunes the rppd length here.
+RESISTOR = "rppd_6u75"
 CAPACITOR = "moscap"
 
 # FLOORPLAN (nm)
-# Seven inverters stand upright on the VSS rail, the gates and both RC loads hang below it,
+# Five inverters stand upright on the VSS rail, the gates and the RC load hang below it,
 # flipped. Each bottom part sits under the top-row pin that feeds it or that it feeds, so that most
 # nets cross the rails on one straight Metal3 line. The cell is built with the edge between the two
 # VSS rails at y = 0 and moved at the end, so that its lower left corner is the origin.
@@ -57,22 +57,22 @@ def build(path):
         wire(cell, "Metal3", path, WIRE)
 
     # TOP ROW
-    for k, (key, turned) in enumerate((("EN1", False), ("D1A", False), ("D1B", False), ("FA", False),
-                                       ("FB", False), ("D2B", True), ("D2A", True))):
+    for k, (key, turned) in enumerate((("EN1", False), ("FA", False), ("FB", False), ("D2B", True),
+                                       ("D2A", True))):
         top.add(key, inverter, k * pitch, turned)
     top_in = {key: top[key].inward("IN", INPUT_REACH) for key in top.placed}
     top_out = {key: top[key].inward("OUT", OUTPUT_REACH) for key in top.placed}
 
     # BOTTOM ROW
-    loads = {key: RcLoad(resistor, CAPACITOR) for key, resistor in RESISTORS.items()}
-    bottom.under("IN", Nand2(2, 2), top_in["EN1"][0], lambda p: p.centre("Y"), turned=True)
-    bottom.under("P1", loads["R1"], top_out["D1A"][0], lambda p: p.centre("IN"))
-    hs = bottom.under("HS", Nand2(5, 5), top_out["D1B"][0], lambda p: p.inward("B", INPUT_REACH), turned=True)
+    entry = bottom.under("IN", Nand2(2, 2), top_in["EN1"][0], lambda p: p.centre("Y"), turned=True)
+    hs = bottom.add("HS", Inverter(4, 8), entry.box("VSS")[2] + GATE_GAP, turned=True)
     bottom.add("LO", Nor2(2, 10), hs.box("VSS")[2] + GATE_GAP)
-    p2 = bottom.under("P2", loads["R2"], top_out["D2A"][0], lambda p: p.centre("IN"))
+    p2 = bottom.under("P2", RcLoad(RESISTOR, CAPACITOR), top_out["D2A"][0], lambda p: p.centre("IN"))
     bottom.add("LS", Nand2(5, 5), p2.box("VSS")[2] + GATE_GAP, turned=True)
-    gate_in = {(key, name): bottom[key].inward(name, INPUT_REACH) for key in ("IN", "HS", "LO", "LS") for name in "AB"}
-    gate_out = {key: bottom[key].centre("Y") for key in ("IN", "HS", "LO", "LS")}
+    gate_in = {(key, name): bottom[key].inward(name, INPUT_REACH) for key in ("IN", "LO", "LS") for name in "AB"}
+    gate_in["HS", "IN"] = hs.inward("IN", INPUT_REACH)
+    gate_out = {key: bottom[key].centre("Y") for key in ("IN", "LO", "LS")}
+    gate_out["HS"] = hs.centre("OUT")
 
     # RAILS
     # A Metal3 strap at the left end joins the two VDD rails across the VSS rails.
@@ -101,25 +101,23 @@ def build(path):
     route([gate_out["IN"], top_in["EN1"]], "Metal2", "Metal1")
 
     # FAN-OUT OF PWM_E
-    fed = [top_in[key] for key in ("D1A", "FA", "D2A")]
+    fed = [top_in[key] for key in ("FA", "D2A")]
     route([top_out["EN1"], (top_out["EN1"][0], FANOUT), (fed[-1][0], FANOUT), fed[-1]], "Metal2", "Metal1")
     for target in fed[:-1]:
         route([(target[0], FANOUT), target], None, "Metal1")
 
     # FAST PATH
-    # FA drives FB on Metal2, and fast reaches HS.A from LO.A on Metal2 in the gap between them.
+    # FA drives FB on Metal2, and fast reaches the HS inverter from LO.A on Metal2 in the gap between them.
     drop(cell, *top_in["FB"], "Metal1", "Metal2")
     wire(cell, "Metal2", [(top_out["FA"][0], top_in["FB"][1]), top_in["FB"]], WIRE)
-    fast, lo_a, hs_a = top_out["FB"], gate_in["LO", "A"], gate_in["HS", "A"]
+    fast, lo_a, hs_in = top_out["FB"], gate_in["LO", "A"], gate_in["HS", "IN"]
     route([fast, (fast[0], FAST_CROSSING), (lo_a[0], FAST_CROSSING), lo_a], "Metal2", "Metal1")
-    drop(cell, *hs_a, "Metal1", "Metal2")
-    wire(cell, "Metal2", [lo_a, (hs_a[0], lo_a[1]), hs_a], WIRE)
+    drop(cell, *hs_in, "Metal1", "Metal2")
+    wire(cell, "Metal2", [lo_a, (hs_in[0], lo_a[1]), hs_in], WIRE)
 
-    # DELAY PATHS
-    for first, second, load in (("D1A", "D1B", "P1"), ("D2A", "D2B", "P2")):
-        route([top_out[first], bottom[load].centre("IN")], "Metal2", "Metal1")
-        route([top_in[second], (top_in[second][0], bottom[load].centre("OUT")[1])], "Metal1", "Metal1")
-    route([top_out["D1B"], gate_in["HS", "B"]], "Metal2", "Metal1")
+    # DELAY PATH
+    route([top_out["D2A"], p2.centre("IN")], "Metal2", "Metal1")
+    route([top_in["D2B"], (top_in["D2B"][0], p2.centre("OUT")[1])], "Metal1", "Metal1")
     delay2, lo_b = top_out["D2B"], gate_in["LO", "B"]
     route([delay2, (delay2[0], DELAY2_CROSSING), (lo_b[0], DELAY2_CROSSING), lo_b], "Metal2", "Metal1")
 

@@ -145,10 +145,23 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l42 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 980 -60 0 0 {name=l43 sig_type=std_logic lab=stage5}
 C {lab_pin.sym} 1020 -60 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 30 0 1 {name=l45 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1020 90 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 90 0 1 {name=l46 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 980 60 0 0 {name=l47 sig_type=std_logic lab=stage5}
 C {lab_pin.sym} 1020 60 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=MF
+l=0.13u
+w=660u
+ng=66
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 0 1 {name=l49 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 1220 90 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 60 0 0 {name=l51 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 1220 60 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {ipin.sym} -200 -60 0 0 {name=p1 lab=IN}
+C {ipin.sym} -200 -100 0 0 {name=p5 lab=ARM}
 C {opin.sym} -200 -20 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 20 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=VSS}

@@ -93,10 +93,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -90 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -30 0 1 {name=l26 sig_type=std_logic lab=stage4}
+C {lab_pin.sym} 620 -30 0 1 {name=l26 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 580 -60 0 0 {name=l27 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 620 -60 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 30 0 1 {name=l29 sig_type=std_logic lab=stage4}
+C {lab_pin.sym} 620 30 0 1 {name=l29 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 620 90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 60 0 0 {name=l31 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 620 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -118,13 +118,14 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 -90 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -30 0 1 {name=l34 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 780 -60 0 0 {name=l35 sig_type=std_logic lab=stage4}
+C {lab_pin.sym} 780 -60 0 0 {name=l35 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 820 -60 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 90 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 60 0 0 {name=l39 sig_type=std_logic lab=stage4}
+C {lab_pin.sym} 780 60 0 0 {name=l39 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 820 60 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {ipin.sym} -200 -60 0 0 {name=p1 lab=IN}
 C {opin.sym} -200 -20 0 0 {name=p2 lab=OUT}
+C {opin.sym} -200 -100 0 0 {name=p5 lab=PRE}
 C {iopin.sym} -200 20 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=VSS}

@@ -14,6 +14,9 @@ L 4 -40 40 -40 -40 {}
 L 4 -60 -20 -40 -20 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=IN dir=in}
 T {IN} -35 -26 0 0 0.2 0.2 {}
+L 4 40 20 60 20 {}
+B 5 57.5 17.5 62.5 22.5 {name=PRE dir=out}
+T {PRE} 10 14 0 0 0.2 0.2 {}
 L 4 40 -20 60 -20 {}
 B 5 57.5 -22.5 62.5 -17.5 {name=OUT dir=out}
 T {OUT} 15 -26 0 0 0.2 0.2 {}
