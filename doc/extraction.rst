@@ -68,6 +68,16 @@ voltage at the fingers' taps, which dissipates the same power as the network und
 The series resistor sits between the port net and a new node NET__XMn at the merged instance.
 Magic's capacitors stay on the port nets, as the "c" netlist places them.
 
+A net that no port feeds, such as a driver's output with the switch gates it drives or the node
+between a stacked pull-down and its foot, carries its current from one set of fingers to another and
+never through the node that Magic names after it. Reduced from that node, each lump would count the
+way to the named node, and the shared wiring would count twice. For such a net we take instead the
+resistance between every pair of merged instances that tap it, each finger drawing an equal share of
+1 A from the one set and returning it at the other. Two instances share the resistance between them in
+the ratio of their lumps from the named node. Three or more take the least-squares fit of the lumps
+to every pair, which is exact where the wiring is a star. The net's capacitors stay on the named
+node, which becomes the star point.
+
 Equal finger currents make the lumped value an upper bound. The real currents favour the fingers
 near the port, and of all distributions they dissipate the least, so the lumped resistance reads
 slightly high. The gap grows with the wiring's share of the on-resistance.
@@ -104,9 +114,8 @@ slightly high. The gap grows with the wiring's share of the on-resistance.
 A standalone switch takes its current at one port label on a Metal4 strap. In the bridge the
 TopMetal2 straps feed the switches through TopMetal1 bands over every pair of Metal4 bands, which
 takes the drain and source wiring down by a factor of two to three. The gate net of a switch in the
-bridge is no port, so it is reduced from the node that Magic names after it. Where that node lies
-decides how the shared wiring splits between the driver's drain and the switch's gate, so the two
-values should be read together.
+bridge is no port, so its lumps come from the resistance between the driver's drains and the switch's
+gates, as described above, and the two values should be read together.
 
 Benches against Magic's netlists
 --------------------------------

@@ -138,3 +138,42 @@ def test_rc_netlist_with_other_fingers_fails():
 def test_rc_netlist_of_another_cell_fails():
     with pytest.raises(extracted.NetlistError, match="not the same subcircuit"):
         extracted.merged_netlist(CASES / "merge_same.spice", CASES / "merge_source_first.spice")
+
+
+# INTERNAL NETS
+STAR = [("c", "a", 1.0), ("c", "b", 2.0), ("c", "d", 3.0)]
+
+
+def test_resistance_between_two_tap_sets_by_hand():
+    # Two taps at the far ends of 2 ohm each, in parallel, against one tap: 1 ohm either way round,
+    # and one of the two far taps against the other: 4 ohm.
+    wires = [("p", "q1", 2.0), ("p", "q2", 2.0)]
+    assert extracted.between(wires, ["q1", "q2"], ["p"]) == pytest.approx(1.0)
+    assert extracted.between(wires, ["p"], ["q1", "q2"]) == pytest.approx(1.0)
+    assert extracted.between(wires, ["q1"], ["q2"]) == pytest.approx(4.0)
+
+
+def test_star_recovers_the_arms_of_a_star_in_any_order():
+    assert extracted.star(STAR, [["a"], ["b"], ["d"]], [9, 9, 9]) == pytest.approx([1.0, 2.0, 3.0])
+    assert extracted.star(STAR, [["d"], ["b"], ["a"]], [9, 9, 9]) == pytest.approx([3.0, 2.0, 1.0])
+
+
+@pytest.mark.parametrize("named, expected", [((5.0, 8.0), (15 / 13, 24 / 13)), ((8.0, 5.0), (24 / 13, 15 / 13)),
+                                             ((0.0, 0.0), (1.5, 1.5))])
+def test_two_sets_share_their_resistance_as_their_lumps_from_the_named_node(named, expected):
+    wires = [("a", "b", 3.0), ("m", "a", 5.0)]
+    assert extracted.star(wires, [["a"], ["b"]], list(named)) == pytest.approx(list(expected))
+
+
+def test_star_fails_where_a_tap_has_no_wiring():
+    with pytest.raises(extracted.NetlistError, match="no wiring"):
+        extracted.star([("a", "b", 1.0), ("c", "d", 1.0)], [["a"], ["d"]], [1.0, 1.0])
+
+
+def test_internal_net_lumps_add_up_to_the_wiring_between_its_groups():
+    # From the named node the lumps would be 5 and 8 ohm; the current between the groups sees 3.
+    text, _, _ = extracted.merged_netlist(CASES / "merge_internal.spice", CASES / "merge_internal_rc.spice")
+    lumps = {line.split()[0]: float(line.split()[3]) for line in text.splitlines() if line.startswith("RXM")}
+    # The lower group's drain is VSS, the net first in the port list, so M is its source.
+    assert lumps["RXM1_s"] + lumps["RXM2_s"] == pytest.approx(3.0, rel=1e-5)
+    assert lumps["RXM1_s"] == pytest.approx(15 / 13, rel=1e-5)

@@ -217,16 +217,7 @@ def lumped_resistance(resistors, port, taps):
     if all(tap == port for tap in taps):
         return 0.0
     nodes = sorted({port, *taps, *(a for a, _, _ in resistors), *(b for _, b, _ in resistors)})
-    index = {node: k for k, node in enumerate(nodes)}
-    conductance = np.zeros((len(nodes), len(nodes)))
-    for a, b, ohms in resistors:
-        if ohms <= 0:
-            raise NetlistError("wiring resistor %s to %s of %g ohm" % (a, b, ohms))
-        i, j = index[a], index[b]
-        conductance[i, i] += 1.0 / ohms
-        conductance[j, j] += 1.0 / ohms
-        conductance[i, j] -= 1.0 / ohms
-        conductance[j, i] -= 1.0 / ohms
+    index, conductance = conductance_matrix(nodes, resistors)
     current = np.zeros(len(nodes))
     for tap in taps:
         current[index[tap]] += 1.0 / len(taps)
@@ -256,13 +247,82 @@ def connected(nodes, resistors, start):
     return seen
 
 
+def conductance_matrix(nodes, resistors):
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in resistors:
+        if ohms <= 0:
+            raise NetlistError("wiring resistor %s to %s of %g ohm" % (a, b, ohms))
+        i, j = index[a], index[b]
+        matrix[i, i] += 1.0 / ohms
+        matrix[j, j] += 1.0 / ohms
+        matrix[i, j] -= 1.0 / ohms
+        matrix[j, i] -= 1.0 / ohms
+    return index, matrix
+
+
+def between(resistors, first, second):
+    """Resistance from one set of taps to another, each tap drawing an equal share of 1 A.
+
+    The result is the mean tap voltage of the first set less that of the second, the form that
+    lumped_resistance takes from a port.
+    """
+    nodes = sorted({*first, *second, *(a for a, _, _ in resistors), *(b for _, b, _ in resistors)})
+    reach = connected(nodes, resistors, second[0])
+    lost = sorted((set(first) | set(second)) - reach)
+    if lost:
+        raise NetlistError("taps %s have no wiring to the rest of their net" % ", ".join(lost[:3]))
+    index, matrix = conductance_matrix(nodes, resistors)
+    current = np.zeros(len(nodes))
+    for tap in first:
+        current[index[tap]] += 1.0 / len(first)
+    for tap in second:
+        current[index[tap]] -= 1.0 / len(second)
+    keep = [k for k in range(len(nodes)) if k != index[second[0]]]
+    floating = np.diag([0.0 if nodes[k] in reach else 1.0 for k in keep])
+    voltage = np.zeros(len(nodes))
+    voltage[keep] = np.linalg.solve(matrix[np.ix_(keep, keep)] + floating, current[keep])
+    return float(np.mean([voltage[index[t]] for t in first]) - np.mean([voltage[index[t]] for t in second]))
+
+
+def star(resistors, tap_sets, from_node):
+    """Lumps from a net's star point to each set of taps, for a net that no port feeds.
+
+    The current of such a net flows from one set of taps to another, never through the node that
+    Magic names after the net, so each pair of lumps must add up to the resistance between its two
+    sets. Two sets share their resistance in the ratio of their lumps from the named node
+    (from_node), or equally where both are zero; three or more take the least-squares fit to every pair.
+    """
+    count = len(tap_sets)
+    pairs = [(i, j) for i in range(count) for j in range(i + 1, count)]
+    ohms = {pair: between(resistors, tap_sets[pair[0]], tap_sets[pair[1]]) if resistors else 0.0
+            for pair in pairs}
+    if count == 2:
+        total = ohms[(0, 1)]
+        weight = from_node[0] + from_node[1]
+        if weight <= 0:
+            return [total / 2, total / 2]
+        return [total * from_node[0] / weight, total * from_node[1] / weight]
+    system = np.zeros((len(pairs), count))
+    for row, (i, j) in enumerate(pairs):
+        system[row, i] = system[row, j] = 1.0
+    fitted, *_ = np.linalg.lstsq(system, np.array([ohms[pair] for pair in pairs]), rcond=None)
+    return [max(0.0, float(value)) for value in fitted]
+
+
 def wiring(rc_netlist):
-    """Lumped series resistance of each terminal of each merged group of an "rc" netlist, by group key."""
+    """Lumped series resistance of each terminal of each merged group of an "rc" netlist, by group key.
+
+    A terminal on a port net takes its lump from the port. The terminals on a net that no port feeds,
+    such as a driver's output with the gates it drives, share the resistance between each other
+    (see star).
+    """
     by_net = {}
     for _, a, b, ohms in rc_netlist.resistors:
         if root(a) == root(b):
             by_net.setdefault(root(a), []).append((a, b, ohms))
     result = {}
+    users = {}
     for group in merge(rc_netlist):
         ohms = {}
         for terminal in TERMINALS:
@@ -272,7 +332,15 @@ def wiring(rc_netlist):
                 taps += [nodes[terminal]] * int(round(finger.value("m", 1.0)))
             net = root(taps[0])
             ohms[terminal] = lumped_resistance(by_net.get(net, []), net, taps)
+            users.setdefault(net, []).append((group.key, terminal, taps))
         result[group.key] = ohms
+    for net, found in users.items():
+        if net in rc_netlist.ports or len(found) < 2:
+            continue
+        lumps = star(by_net.get(net, []), [taps for _, _, taps in found],
+                     [result[key][terminal] for key, terminal, _ in found])
+        for (key, terminal, _), value in zip(found, lumps):
+            result[key][terminal] = value
     return result
 
 

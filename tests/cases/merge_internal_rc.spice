@@ -1,0 +1,8 @@
+* merge_internal.spice with wiring, in the form of Magic's "rc" netlist
+* The upper group taps M__a and the lower M__b, 3 ohm apart; the named node M hangs 5 ohm off M__a.
+.subckt stack OUT IN VSS
+X0 OUT IN M__a VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0
+X1 M__b IN VSS VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0
+Rw0 M__a M__b 3
+Rw1 M M__a 5
+.ends stack
