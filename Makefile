@@ -14,7 +14,8 @@ CELLS := hs_switch ls_switch driver_hs driver_ls deadtime bridge
 SWITCHES := hs_switch ls_switch
 MERGED := $(SWITCHES) bridge
 EXAMPLE := switch_nmos_4000u_200
-SOURCES := $(shell find plugrid -name '*.py') plugrid/tech/sg13g2_templates.yaml plugrid/tech/sg13g2_grids.yaml
+SOURCES := $(shell find plugrid -name '*.py') plugrid/tech/sg13g2_templates.yaml plugrid/tech/sg13g2_grids.yaml \
+  plugrid/sizing/device_table.csv
 TEMPLATE_GDS := build/templates/sg13g2_templates.gds
 
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
@@ -45,6 +46,10 @@ build: $(CELL_GDS) $(CELL_NETLISTS) $(CELL_MAGIC) $(CELL_EXTRACTED) $(EXAMPLE_FI
 
 build/gds/%.gds: cells/%/layout.py $(SOURCES) $(TEMPLATE_GDS) $(INSTALLED)
 	$(PYTHON) cells/$*/layout.py $@
+
+# The bridge draws the dead-time cell with that cell's own script, and its drivers and switches
+# from the library in SOURCES.
+build/gds/bridge.gds: cells/deadtime/layout.py
 
 # EXTRACTED NETLISTS
 # Magic's netlists with parasitics "c" and "rc", each cell with its own log folder so that

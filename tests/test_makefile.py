@@ -33,3 +33,23 @@ def test_buck_phase_is_build_then_signoff():
     recipe = dry_run("buck_phase").strip().splitlines()
     assert recipe[-1] == "signoff run signoff/buck_phase.toml"
     assert any("cells/ls_switch/layout.py" in line for line in recipe[:-1])
+
+
+def prerequisites(target):
+    """The prerequisites that make's database lists for a target, read without running anything."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    result = subprocess.run(["make", "--no-print-directory", "-p", "-q", "-n", target], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    found = [line.split(":", 1)[1].split() for line in result.stdout.splitlines()
+             if line.startswith(target + ":") and not line.startswith(target + "::")]
+    assert found, "make lists no rule for %s" % target
+    return {word for words in found for word in words}
+
+
+def test_bridge_is_remade_from_the_cells_it_draws():
+    needed = prerequisites("build/gds/bridge.gds")
+    for source in ("cells/bridge/layout.py", "cells/deadtime/layout.py", "plugrid/prims/switch.py",
+                   "plugrid/prims/driver.py", "plugrid/prims/row.py", "plugrid/sizing/device_table.csv"):
+        assert source in needed, source
+    assert "build/gds/bridge.gds" in prerequisites("build/extracted/bridge.spice")
+    assert "build/extracted_rc/bridge.spice" in prerequisites("build/merged/bridge.spice")
