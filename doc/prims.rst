@@ -63,16 +63,18 @@ of even rows, unless ``rows`` is given.
        Metal1 spine on the left that joins them; port ``G``
    * - bulk bus
      - Metal1 bars over the tap strips and a Metal1 spine on the right; port ``B``
-   * - Metal2 bands
-     - horizontal bands over each row, alternately source and drain, with Via1 into every source or
-       drain column under them; with ``paired`` they run S D D S, the two drain bands joined across
-       their gap, so that each row's last source band faces the next row's first
+   * - Metal2 rails
+     - horizontal rails of one track over each row, source and drain in turn with a free track
+       between, with Via1 into every source or drain column under them, so that every Metal1
+       column takes Via1 of its net every 1.92 um along its length
    * - Metal3 stripes
      - vertical stripes of three tracks over the whole array, alternately source and drain, with Via2
-       into the bands of their net
+       into the rails of their net
    * - Metal4 straps
-     - horizontal straps over the bands of the same net, with Via3 into the stripes; ports ``S``
-       and ``D`` sit on the top strap layer
+     - horizontal bands over each row, alternately source and drain, with Via3 into the stripes;
+       with ``paired`` they run S D D S, the two drain bands joined across their gap, so that each
+       row's last source band faces the next row's first; ports ``S`` and ``D`` sit on the top
+       strap layer
 
 All strap tracks sit on a 0.48 um pitch, the via size plus the array spacing of Via1.b1 and
 Vn.b1, and a band or stripe is several adjacent tracks of full pitch width that merge into one
@@ -80,14 +82,22 @@ shape. A PMOS switch is wholly inside one NWell, which reaches 1.3 um past the t
 deck grows nBuLay 1 um inside an NWell and an ntap1 nearer its edge leaves slivers that break
 NBL.a. Its rows get pSD out to the gate contacts.
 
+The Metal2 rails are finer than the Metal4 bands because a device's Metal1 strip, 0.16 um wide,
+carries 0.36 mA along its length. When Metal2 ran in the bands, a drain strip of ls_switch had no
+Via1 in its outer 5.68 um at either end, and the power-path check of this commit gave it 0.93 mA at
+165 mA (the bridge drawn before the rails, 2026-12-20). The Metal3 stripes now carry the current
+from the rails to the bands, and on the low side they are over their limit (see the note on the
+power-path check).
+
 The switches of the bridge are drawn with ``paired`` bands, which lets the bridge's TopMetal1 cover
 two bands at once and take more TopVia2 (see the bridge note). The bridge adds Metal5, TopMetal1 and
-TopMetal2 over them, and the power-path check reads the whole path at 165 mA.
+TopMetal2 over them, and the power-path check reads the whole path down to the contacts at the
+sizing's peak current (see the note on the check).
 
 What laygo2 does and what klayout.db does
 -----------------------------------------
 
-laygo2 places the device and tap templates on the placement grid, routes the Metal2 bands, Metal3
+laygo2 places the device and tap templates on the placement grid, routes the Metal2 rails, Metal3
 stripes and Metal4 straps on routing grids derived from the committed ones (same layers and via
 templates, track positions and widths of the switch), drops the via templates at every crossing of
 like nets, and holds the design. klayout.db does the steps that laygo2 cannot do here.

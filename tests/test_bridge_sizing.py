@@ -215,3 +215,18 @@ def test_swing_mean_meets_itself_where_the_swing_fills_the_dead_time():
 def test_a_duty_beyond_one_is_refused():
     with pytest.raises(bridge.SizingError, match="does not settle"):
         bridge.operating_point(9000, 2000, TABLE, "ss_hot", 0.1, replace(DESIGN, wiring_resistance=5.0))
+
+
+# PEAK CURRENT OF THE POWER PATH
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_current_is_the_highest_at_full_load_in_either_order(order):
+    corners = CORNERS[::order]
+    peaks = [bridge.operating_point(*bridge.DRAWN_WIDTHS, TABLE, corner, 0.1).peak for corner in corners]
+    assert len(set(peaks)) == len(peaks)
+    assert bridge.peak_current(TABLE, corners) == max(peaks)
+    assert max(DESIGN.loads) == 0.1
+
+
+def test_peak_current_of_an_unknown_corner_fails():
+    with pytest.raises(devices.DeviceTableError, match="nokit"):
+        bridge.peak_current(TABLE, ["nokit"])

@@ -11,8 +11,8 @@ from plugrid.checks import power_path
 
 LAYERS = power_path.layer_table()
 # Least via counts for 165 mA, and the via pitches in um.
-NEED = {"Via1": 413, "Via2": 413, "Via3": 413, "Via4": 413, "TopVia1": 118, "TopVia2": 17}
-PITCH = {"Via1": 0.5, "Via2": 0.5, "Via3": 0.5, "Via4": 0.5, "TopVia1": 1.0, "TopVia2": 2.0}
+NEED = {"Cont": 550, "Via1": 413, "Via2": 413, "Via3": 413, "Via4": 413, "TopVia1": 118, "TopVia2": 17}
+PITCH = {"Cont": 0.34, "Via1": 0.5, "Via2": 0.5, "Via3": 0.5, "Via4": 0.5, "TopVia1": 1.0, "TopVia2": 2.0}
 CENTRE = 50.0
 
 
@@ -26,8 +26,13 @@ def array(cut, x, y, count, rows=4):
     return [(cut, (px - size / 2, py - size / 2, px + size / 2, py + size / 2)) for px, py in places]
 
 
+def device(left, bottom, right, top):
+    """A device's active area with a gate across its left end, under the contacts of a test stack."""
+    return [("Activ", (left, bottom, right, top)), ("GatPoly", (left + 0.2, bottom - 0.2, left + 0.33, top + 0.2))]
+
+
 def tower(strap=None, width=100.0, counts=NEED, x=0.0, omit=()):
-    """The stack TopMetal2 to Metal1 at x with the label VIN on TopMetal2.
+    """The stack TopMetal2 to the contacts at x with the label VIN on TopMetal2.
 
     The layers above the strap layer sit over its left end and those below under its right end, so
     the strap, 400 um long and width wide from 5 um below the vias' centre line, carries the whole
@@ -39,10 +44,11 @@ def tower(strap=None, width=100.0, counts=NEED, x=0.0, omit=()):
         left = x if index >= split else x + 300
         box = (left, CENTRE - 5, left + 400, CENTRE - 5 + width) if metal == strap else (left, 0, left + 100, 100)
         shapes.append((metal, box))
-    for index, cut in enumerate(power_path.CUTS):
+    for index, cut in enumerate(power_path.BELOW):
         if cut not in omit:
-            shapes += array(cut, x + (50 if index >= split else 350), CENTRE, counts[cut])
-    return shapes
+            shapes += array(cut, x + (50 if index > split or split == 0 else 350), CENTRE, counts[cut])
+    below = x + (0 if split == 0 else 300)
+    return shapes + device(below, 0, below + 100, 100)
 
 
 def draw(path, shapes, labels=(("TopMetal2", "VIN", 50.0, CENTRE),), purpose="text"):
@@ -76,9 +82,10 @@ def test_full_stack_of_three_nets_passes(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=300)
     lines = result.stdout.splitlines()
     assert result.returncode == 0 and lines[-1] == "POWER PATH PASS"
-    assert len([text for text in lines if text.endswith("pass")]) == 3 * 12
+    assert len([text for text in lines if text.endswith("pass")]) == 3 * 14
     assert "VIN   TopVia2    17 vias carry 170.000 mA, need 165.000 mA  pass" in lines
-    assert "Metal1" in lines[-2]
+    assert "VIN   Cont       550 vias carry 165.000 mA, need 165.000 mA  pass" in lines
+    assert lines[-2] == power_path.NOTE
 
 
 @pytest.mark.parametrize("strap, width", [("Metal2", 82.5), ("Metal3", 82.5), ("Metal4", 82.5), ("Metal5", 82.5),
@@ -102,8 +109,8 @@ def test_via_array_one_via_short_fails(tmp_path, cut, short):
 
 
 def test_vias_exactly_at_their_limit_pass(tmp_path):
-    # 413 vias of 0.4 mA and 118 of 1.4 mA carry 165.2 mA each.
-    report = run(draw(tmp_path / "exact.gds", tower()), VIN="0.1652")
+    # 413 vias of 0.4 mA and 118 of 1.4 mA carry 165.2 mA each, and 551 contacts 165.3 mA.
+    report = run(draw(tmp_path / "exact.gds", tower(counts={**NEED, "Cont": 551})), VIN="0.1652")
     assert report.passed
     assert line(report, "TopVia1").startswith("VIN   TopVia1    118 vias carry 165.200 mA, need 165.200")
 
@@ -186,6 +193,81 @@ def test_labels_on_two_separate_nets_fail(tmp_path):
     labels = [("TopMetal2", "VIN", 50.0, CENTRE), ("TopMetal2", "VIN", 250.0, CENTRE)]
     report = run(draw(tmp_path / "split.gds", tower() + tower(x=200.0), labels))
     assert not report.passed and "labels sit on 2 separate nets" in line(report, "TopMetal2")
+
+
+# METAL1 AND CONTACTS
+def strip(vias, width=0.16, length=20.0, pads=False, contacts=None):
+    """A Metal1 strip over a device's active under a 2 um Metal2 port, with Via1 at the heights vias.
+
+    The contacts sit every 0.34 um along the strip unless given as heights, and pads draws the
+    0.29 by 0.21 um Metal1 landings of the switches' Via1.
+    """
+    middle = width / 2
+    shapes = [("Metal1", (0, 0, width, length)), ("Metal2", (middle - 1, 0, middle + 1, length))]
+    shapes += device(-0.5, -0.3, width + 0.5, length + 0.3)
+    for y in contacts if contacts is not None else [0.17 + 0.34 * k for k in range(int(length / 0.34))]:
+        shapes.append(("Cont", (middle - 0.08, y - 0.08, middle + 0.08, y + 0.08)))
+    for y in vias:
+        shapes.append(("Via1", (middle - 0.095, y - 0.095, middle + 0.095, y + 0.095)))
+        if pads:
+            shapes.append(("Metal1", (middle - 0.145, y - 0.105, middle + 0.145, y + 0.105)))
+    return shapes
+
+
+def strip_report(tmp_path, shapes, amperes="0.00311"):
+    path = draw(tmp_path / "strip.gds", shapes, [("Metal2", "LX", 0.08, 10.0)])
+    return power_path.check(path, "bridge", {"LX": amperes})
+
+
+def test_strip_with_via1_in_its_middle_third_fails(tmp_path):
+    # The 3.11 mA of a drain strip of ls_switch, with Via1 every 0.48 um from 6.9 to 13.14 um.
+    report = strip_report(tmp_path, strip([6.9 + 0.48 * k for k in range(14)]))
+    assert not report.passed
+    assert line(report, "Metal1") == ("LX    Metal1     worst polygon at (0.080, 10.000) um, short side 0.160 um "
+                                      "carries 0.360 mA, needs 1.072 mA  FAIL")
+    assert line(report, "Via1").endswith("pass") and line(report, "Cont").endswith("pass")
+
+
+@pytest.mark.parametrize("pads", [False, True])
+def test_strip_with_via1_along_its_length_passes(tmp_path, pads):
+    report = strip_report(tmp_path, strip([0.3 + 0.48 * k for k in range(41)], pads=pads))
+    assert report.passed, "\n".join(report.lines)
+    assert "short side 0.160 um carries 0.360 mA" in line(report, "Metal1")
+
+
+@pytest.mark.parametrize("width", [0.16, 0.155])
+def test_strip_below_the_least_width_fails(tmp_path, width):
+    report = strip_report(tmp_path, strip([0.3 + 0.48 * k for k in range(41)], width=width))
+    assert report.passed is (width == 0.16)
+    assert ("short side %.3f um carries %.3f mA" % (width, 0.36 if width == 0.16 else 0)) in line(report, "Metal1")
+
+
+@pytest.mark.parametrize("width", [0.5, 0.495])
+def test_wide_strip_carries_one_milliampere_per_micrometre(tmp_path, width):
+    # Two vias at the top and two contacts at the bottom pass the whole 0.5 mA along the strip.
+    shapes = strip([19.5, 19.0], width=width, contacts=[0.5, 1.0])
+    report = strip_report(tmp_path, shapes, "0.0005")
+    assert report.passed is (width == 0.5)
+    assert line(report, "Metal1").endswith("short side %.3f um carries %.3f mA, needs 0.500 mA  %s"
+                                           % (width, width, "pass" if width == 0.5 else "FAIL"))
+
+
+@pytest.mark.parametrize("gate", [True, False])
+def test_contacts_count_on_a_device_and_not_on_a_tap(tmp_path, gate):
+    shapes = [shape for shape in tower() if gate or shape[0] != "GatPoly"]
+    report = run(draw(tmp_path / "tap.gds", shapes))
+    assert report.passed is gate
+    if not gate:
+        assert "no via of the net, missing layer" in line(report, "Cont")
+        assert "no polygon of the net" in line(report, "Metal1")
+
+
+def test_comb_of_strips_keeps_the_conservative_rule(tmp_path):
+    # Two strips joined at the top by a bar are no strip with landing pads, so the bar's 0.16 um
+    # must carry all that comes in.
+    shapes = strip([0.3 + 0.48 * k for k in range(41)]) + [("Metal1", (0, 19.84, 2.0, 20.0)), ("Metal1", (1.84, 0, 2.0, 20.0))]
+    report = strip_report(tmp_path, shapes)
+    assert "narrowest 0.160 um carries 0.360 mA, needs 3.110 mA  FAIL" in line(report, "Metal1")
 
 
 # UNREADABLE INPUTS

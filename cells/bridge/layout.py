@@ -46,7 +46,7 @@ class Deadtime:
 
 
 def bands(switch, x, y):
-    """The Metal2 and Metal4 bands of a placed switch, merged from its tracks, as (net, box)."""
+    """The Metal4 bands of a placed switch, merged from its tracks, as (net, box)."""
     half = switch.strap_pitch // 2
     left = switch.stripe_xs[0] - half + x
     right = switch.stripe_xs[-1] + half + x
@@ -143,14 +143,17 @@ class Bridge:
                 cell.vias("TopVia2", *overlap(band, self.straps[net]))
 
     def bulk_ties(self):
-        """The high side's NWell ties on VIN and the low side's substrate ties on VSS, from their source bands."""
+        """The high side's NWell ties on VIN and the low side's substrate ties on VSS, from their source rails."""
         for side, switch in self.switches.items():
             spine = (switch.row_width + SWITCH_SPINE_GAP, switch.row_width + SWITCH_SPINE_GAP + SWITCH_SPINE_WIDTH)
-            for band_net, box in self.bands[side]:
-                if band_net != "S":
+            right = switch.stripe_xs[-1] + switch.strap_pitch // 2
+            half = switch.strap_pitch // 2
+            for rail, rail_net in zip(switch.rails, switch.rail_net):
+                if rail_net != "S":
                     continue
-                self.cell.box("Metal2", box[2], box[1], spine[1], box[3])
-                self.cell.vias("Via1", spine[0], box[1], spine[1], box[3])
+                y0, y1 = self.origin[side] + rail - half, self.origin[side] + rail + half
+                self.cell.box("Metal2", right, y0, spine[1], y1)
+                self.cell.vias("Via1", spine[0], y0, spine[1], y1)
 
     # GATE DRIVERS
     def gate_drivers(self):

@@ -1,26 +1,30 @@
-"""The power-path current-density check of the straps and via arrays of a cell's power nets in GDS.
+"""The power-path current-density check of the straps, via arrays and contacts of a cell's power nets in GDS.
 
 A net is found by its port label, a text whose string is the net name on the text or pin purpose
 of a metal layer in the cell itself, so labels in subcells are not read. The topmost metal that
 carries such a label is the port layer, and labels of one name on separate nets fail.
-KLayout's LayoutToNetlist joins Metal1, Via1, Metal2 and so on up to TopVia2 and TopMetal2 on the
-drawing purpose of the flattened cell. The current I of each net is given by the caller, and the
+KLayout's LayoutToNetlist joins Cont, Metal1, Via1, Metal2 and so on up to TopVia2 and TopMetal2 on
+the drawing purpose of the flattened cell. The current I of each net is given by the caller, and the
 limits are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities,
 11 years at 105 C).
 
-The path runs from the port layer down to Metal1. Metal1 below the port layer and the contacts
-belong to the kit's device PCells and are not checked, nor is metal above the port layer. Every cut
-layer on the path must hold vias of the net, and the count times the per-via limit must reach I,
-since the vias share the current equally. A via counts when it overlaps the net's metal on both
-sides. Each port-layer polygon that carries the label must carry I across its narrowest width.
+The path runs from the port layer down to the contacts, where the current enters the devices.
+Metal above the port layer is not checked. Every cut layer on the path must hold vias of the net,
+and the count times the per-via limit must reach I, since the vias share the current equally. A via
+counts when it overlaps the net's metal on both sides, and a contact when it overlaps the net's
+Metal1 and a device's active area, which is active that a gate crosses. Tap contacts carry no
+current of the path, so they do not count, and Metal1 without a device contact is a dead end that
+drops out with the Via1 onto it. Each port-layer polygon that carries the label must carry I across
+its narrowest width.
 
-Each polygon of the net on a metal layer between the port layer and Metal1 takes I/N from every via
-of the cut above it and gives I/N to every via of the cut below it, where N counts that cut's vias
-over the whole net. Vias belong to the polygons they overlap. A rectangle is swept along both
-axes, and the running sum of the via currents gives the lateral current that the side across the
-sweep must carry. When a polygon's in and out do not balance, the sweep runs from both ends and
-keeps the larger. Any other polygon must carry the larger of its total in and total out across its
-narrowest width, found with KLayout's width check.
+Each polygon of the net on a metal layer below the port layer takes I/N from every via of the cut
+above it and gives I/N to every via of the cut below it, where N counts that cut's vias over the
+whole net. Vias belong to the polygons they overlap. A rectangle is swept along both axes, and the
+running sum of the via currents gives the lateral current that the side across the sweep must
+carry. When a polygon's in and out do not balance, the sweep runs from both ends and keeps the
+larger. A strip whose only other parts are the landing pads of its cuts, such as a device's Metal1
+strip under Via1, is swept as the rectangle it runs in. Any other polygon must carry the larger of
+its total in and total out across its narrowest width, found with KLayout's width check.
 
 A net that conducts through one part of the cell at a time, such as the switch node between a
 high-side and a low-side switch, is checked once per window. Within a window the net keeps the
@@ -43,9 +47,13 @@ from plugrid.tech import kit
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+CONTACT = "Cont"
+# The cut under each metal, Metal1 first.
+BELOW = (CONTACT,) + CUTS
+DEVICE_LAYERS = ("Activ", "GatPoly")
 LABEL_PURPOSES = ("text", "pin")
 GDS_HEADER = b"\x00\x06\x00\x02"
-NOTE = "note: Metal1 below the port layer and the contacts belong to the kit's device PCells and are not checked"
+NOTE = "note: metal above the port layer, unlabelled port-layer polygons and tap contacts are not checked"
 
 
 class PowerPathError(ValueError):
@@ -73,7 +81,7 @@ THIN = WireLimit(Fraction("2"), Fraction("0.3"), Fraction("0.6"), Fraction("0.2"
 WIRES = {"Metal1": WireLimit(Fraction("1"), Fraction("0.36"), Fraction("0.36"), Fraction("0.16")),
          "Metal2": THIN, "Metal3": THIN, "Metal4": THIN, "Metal5": THIN,
          "TopMetal1": WireLimit(Fraction("15")), "TopMetal2": WireLimit(Fraction("16"))}
-VIAS = {"Via1": Fraction("0.4"), "Via2": Fraction("0.4"), "Via3": Fraction("0.4"), "Via4": Fraction("0.4"),
+VIAS = {"Cont": Fraction("0.3"), "Via1": Fraction("0.4"), "Via2": Fraction("0.4"), "Via3": Fraction("0.4"), "Via4": Fraction("0.4"),
         "TopVia1": Fraction("1.4"), "TopVia2": Fraction("10")}
 
 
@@ -114,7 +122,7 @@ def layer_table(path=None):
     try:
         layers = yaml.safe_load(path.read_text())["layers"]
         table = {}
-        for name in METALS + CUTS:
+        for name in METALS + BELOW + DEVICE_LAYERS:
             purposes = {purpose: tuple(int(v) for v in pair) for purpose, pair in layers[name].items()}
             if "drawing" not in purposes or any(len(pair) != 2 for pair in purposes.values()):
                 raise ValueError("%s needs a drawing purpose and (layer, datatype) pairs" % name)
@@ -174,17 +182,24 @@ def labels(layout, cell, table, net):
 
 # CONNECTIVITY
 def extract(layout, cell, table):
+    """The connectivity of the metal stack and its contacts, and the active area of the devices."""
     # The flat cell keeps every net in one circuit, so labels and shapes share one frame.
     layout.flatten(cell.cell_index(), -1, True)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    regions = {name: l2n.make_layer(layout.layer(*table[name]["drawing"]), name) for name in METALS + CUTS}
+    regions = {name: l2n.make_layer(layout.layer(*table[name]["drawing"]), name) for name in METALS + BELOW}
     for index, cut in enumerate(CUTS):
         l2n.connect(regions[METALS[index]])
         l2n.connect(regions[METALS[index]], regions[cut])
         l2n.connect(regions[cut], regions[METALS[index + 1]])
     l2n.connect(regions[METALS[-1]])
+    l2n.connect(regions[CONTACT])
+    l2n.connect(regions["Metal1"], regions[CONTACT])
     l2n.extract_netlist()
-    return l2n, regions
+    # Active and gate are left out of the connectivity, since one active area joins a device's
+    # source and drain. Active that a gate crosses is a device's, and active without one a tap's.
+    active, gate = (kdb.Region(cell.begin_shapes_rec(layout.layer(*table[name]["drawing"]))).merged()
+                    for name in DEVICE_LAYERS)
+    return l2n, regions, active.overlapping(gate)
 
 
 # GEOMETRY
@@ -216,17 +231,46 @@ def centre_of(box, dbu):
     return float((box.left + box.right) * dbu / 2), float((box.bottom + box.top) * dbu / 2)
 
 
+def strip_core(polygon, cuts):
+    """The full-length box of a strip whose other parts are landing pads of its cuts, or None.
+
+    A pad may reach the strip's width past its cut, which covers the kit's enclosures of a cut.
+    """
+    region = kdb.Region(polygon)
+    box = polygon.bbox()
+    along_y = box.height() > box.width()
+    # Eroded along its length to a sliver, a strip keeps only the part that runs its whole length.
+    reach = max(box.height(), box.width()) // 2 - 1
+    sliver = region.sized(0, -reach, 2) if along_y else region.sized(-reach, 0, 2)
+    if sliver.is_empty():
+        return None
+    across = sliver.bbox()
+    if along_y:
+        core = kdb.Box(across.left, box.bottom, across.right, box.top)
+    else:
+        core = kdb.Box(box.left, across.bottom, box.right, across.top)
+    if not (kdb.Region(core) - region).is_empty():
+        return None
+    pads = cuts.sized(min(core.width(), core.height()))
+    if not (region - kdb.Region(core) - pads).is_empty():
+        return None
+    return core
+
+
 def polygon_load(polygon, into, out_of, wire, dbu):
     """Load of one metal polygon from (vias, current per via) pairs of the cuts above and below."""
     region = kdb.Region(polygon)
     events = []
+    cuts = kdb.Region()
     for vias, share in into + out_of:
-        for via in vias.overlapping(region).each():
+        landed = vias.overlapping(region)
+        cuts += landed
+        for via in landed.each():
             box = via.bbox()
             events.append(((box.left + box.right, box.bottom + box.top), share))
-    box = polygon.bbox()
-    where = centre_of(box, dbu)
-    if polygon.is_box():
+    where = centre_of(polygon.bbox(), dbu)
+    box = polygon.bbox() if polygon.is_box() else strip_core(polygon, cuts)
+    if box is not None:
         loads = []
         # The short side comes first, so that it is the one reported when both sweeps tie.
         for side, (axis, across) in zip(("short side", "long side"),
@@ -273,18 +317,21 @@ def check(gds, cell, currents, grid_file=None, windows=None):
         if not found:
             raise PowerPathError("net %s has no label in cell %s" % (net, cell))
     dbu = Fraction(repr(layout.dbu))
-    l2n, regions = extract(layout, top, table)
+    l2n, regions, active = extract(layout, top, table)
     report = Report()
     for net, amp in amps.items():
         for box in windows.get(net, [None]):
-            check_net(report, l2n, regions, net, amp * 1000, points[net], dbu, box)
+            check_net(report, l2n, regions, active, net, amp * 1000, points[net], dbu, box)
     report.lines.append(NOTE)
     report.lines.append("POWER PATH PASS" if report.passed else "POWER PATH FAIL")
     return report
 
 
-def check_net(report, l2n, regions, net, need, found, dbu, box=None):
-    """Add the lines of one net, which carries need mA and has the label points found, in one window."""
+def check_net(report, l2n, regions, active, net, need, found, dbu, box=None):
+    """Add the lines of one net, which carries need mA and has the label points found, in one window.
+
+    active is the devices' active area, on which the net's contacts count.
+    """
     name = net
     inside = None
     if box is not None:
@@ -311,12 +358,15 @@ def check_net(report, l2n, regions, net, need, found, dbu, box=None):
         return merged.overlapping(inside) if layer in CUTS else merged.interacting(inside)
 
     metal = {name: shapes(name) for name in METALS[:level + 1]}
-    landed = {}
+    port_polygons = metal[port]
+    landed = {CONTACT: shapes(CONTACT).overlapping(metal["Metal1"]).overlapping(active)}
+    # Metal1 without a device contact, such as a tap's, is a dead end, and so are the vias onto it.
+    metal["Metal1"] = metal["Metal1"].interacting(landed[CONTACT])
     for index, cut in enumerate(CUTS[:level]):
         landed[cut] = shapes(cut).overlapping(metal[METALS[index]]).overlapping(metal[METALS[index + 1]])
 
     # PORT LAYER
-    carrying = [polygon for polygon in metal[port].each() if any(polygon.inside(p) for p in label_points)]
+    carrying = [polygon for polygon in port_polygons.each() if any(polygon.inside(p) for p in label_points)]
     loads = []
     for polygon in carrying:
         width = narrowest(polygon) * dbu
@@ -324,9 +374,9 @@ def check_net(report, l2n, regions, net, need, found, dbu, box=None):
     worst = max(loads, key=Load.severity)
     report.add(name, port, worst.text("port polygon"), worst.capacity >= need)
 
-    # CUTS AND METALS DOWN TO METAL2
-    for index in range(level - 1, -1, -1):
-        cut = CUTS[index]
+    # CUTS AND METALS DOWN TO THE CONTACTS
+    for index in range(level, -1, -1):
+        cut = BELOW[index]
         count = landed[cut].count()
         if count == 0:
             report.add(name, cut, "no via of the net, missing layer, needs %.3f mA" % need, False)
@@ -335,14 +385,14 @@ def check_net(report, l2n, regions, net, need, found, dbu, box=None):
             report.add(name, cut, "%d vias carry %.3f mA, need %.3f mA" % (count, carried, need), carried >= need)
         if index == 0:
             break
-        below = METALS[index]
+        below = METALS[index - 1]
         polygons = list(metal[below].each())
         if not polygons:
             report.add(name, below, "no polygon of the net", False)
             continue
         into = [(landed[cut], need / count)] if count else []
-        under = landed[CUTS[index - 1]].count()
-        out_of = [(landed[CUTS[index - 1]], -need / under)] if under else []
+        under = landed[BELOW[index - 1]].count()
+        out_of = [(landed[BELOW[index - 1]], -need / under)] if under else []
         worst = max((polygon_load(p, into, out_of, WIRES[below], dbu) for p in polygons), key=Load.severity)
         report.add(name, below, worst.text("worst polygon"), worst.capacity >= worst.need)
 

@@ -181,13 +181,14 @@ class Switch(Drawn):
         columns = [column_offset + j * pitch for j in range(2 * units + 1)]
         column_net = ["S" if j % 2 == 0 else "D" for j in range(len(columns))]
         tracks, track_net = self.band_tracks(row_y)
-        grid12 = track_grid(self.tech, "routing_12", "bands12", columns, tracks, 160, strap, 0, strap // 2)
-        for index, y in enumerate(tracks):
+        rails, rail_net = self.rail_tracks(row_y)
+        grid12 = track_grid(self.tech, "routing_12", "rails12", columns, rails, 160, strap, 0, strap // 2)
+        for index, y in enumerate(rails):
             design.route(grid=grid12, mn=[[0, index], [len(columns) - 1, index]])
-            vias = [[j, index] for j in range(len(columns)) if column_net[j] == track_net[index]]
+            vias = [[j, index] for j in range(len(columns)) if column_net[j] == rail_net[index]]
             design.via(grid=grid12, mn=vias)
         stripe_xs, stripe_net = self.stripe_tracks(row_width, strap)
-        layers = {"Metal2": (tracks, track_net)}
+        layers = {"Metal2": (rails, rail_net)}
         for layer_name in self.straps:
             below = {"Metal3": "Metal2", "Metal4": "Metal3", "Metal5": "Metal4"}[layer_name]
             if layer_name in ("Metal3", "Metal5"):
@@ -228,6 +229,7 @@ class Switch(Drawn):
         self.row_y, self.tap_y, self.row_width = row_y, tap_y, row_width
         self.columns, self.column_net = columns, column_net
         self.tracks, self.track_net = tracks, track_net
+        self.rails, self.rail_net = rails, rail_net
         self.stripe_xs, self.stripe_net = stripe_xs, stripe_net
         return design
 
@@ -237,8 +239,27 @@ class Switch(Drawn):
             return (x0, edge - far, x1, edge - near)
         return (x0, edge + near, x1, edge + far)
 
+    def rail_tracks(self, row_y):
+        """Metal2 rails of every row, one track each, source and drain in turn with a free track between.
+
+        A Metal1 column then takes Via1 every fourth track along its length, so that the current of
+        its contacts runs at most two tracks along the 0.16 um column. The band tracks refuse a
+        finger too narrow for three tracks first.
+        """
+        strap = self.strap_pitch
+        count = self.finger // strap
+        used = count if count % 2 else count - 1
+        offset = (self.finger - used * strap) // 2
+        offset -= offset % self.tech.grid
+        rails, nets = [], []
+        for y in row_y:
+            for index in range(0, used, 2):
+                rails.append(y + offset + strap // 2 + index * strap)
+                nets.append("S" if index % 4 == 0 else "D")
+        return rails, nets
+
     def band_tracks(self, row_y):
-        """Horizontal strap tracks of every row, grouped in bands of source and drain.
+        """Horizontal Metal4 tracks of every row, grouped in bands of source and drain.
 
         The bands alternate one by one, or with paired set as S D D S, where the two drain bands
         join across their gap and each source band faces the next row's, so that the metals above

@@ -266,6 +266,18 @@ def ripple_power(ladder, ripple, duty, f, harmonics):
     return float(np.sum(amplitude ** 2 / 2 * inductor.ac_resistance(ladder, n * f)))
 
 
+def peak_current(table=None, corners=None, design=Design()):
+    """The highest peak inductor current in A of the drawn widths over the corners at the highest load.
+
+    The power-path check of the bridge's straps and vias takes this current.
+    """
+    table = table or devices.load()
+    corners = corners or [corner.name for corner in devices.corners()]
+    load = max(design.loads)
+    points = [operating_point(*DRAWN_WIDTHS, table, corner, load, design) for corner in corners]
+    return worst(points, "peak", lowest=False).peak
+
+
 # LEAKAGE
 def leakage(high_width, low_width, table, design=Design()):
     """Power-down current from VIN at the leakage corner: the high side and both held drivers."""
