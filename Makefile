@@ -14,8 +14,9 @@ CELLS := hs_switch ls_switch driver_hs driver_ls deadtime bridge
 SWITCHES := hs_switch ls_switch
 MERGED := $(SWITCHES) bridge
 EXAMPLE := switch_nmos_4000u_200
-SOURCES := $(shell find plugrid -name '*.py') plugrid/tech/sg13g2_templates.yaml plugrid/tech/sg13g2_grids.yaml \
-  plugrid/sizing/device_table.csv
+# What a layout is drawn from: the primitives, the kit's facts and the sizing, not the benches.
+SOURCES := $(shell find plugrid/prims plugrid/tech plugrid/sizing -name '*.py') plugrid/__init__.py plugrid/sim/ngspice.py \
+  plugrid/tech/sg13g2_templates.yaml plugrid/tech/sg13g2_grids.yaml plugrid/sizing/device_table.csv
 TEMPLATE_GDS := build/templates/sg13g2_templates.gds
 
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
@@ -60,7 +61,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice
 build/extracted_rc/%.spice: build/gds/%.gds build/netlists/%.spice
 	signoff extract signoff/extract_magic.toml -D parasitics=rc --to build/extracted_rc --out build/extract/$*/rc $*
 
-build/merged/%.spice: build/extracted/%.spice build/extracted_rc/%.spice $(SOURCES)
+build/merged/%.spice: build/extracted/%.spice build/extracted_rc/%.spice plugrid/sim/extracted.py $(INSTALLED)
 	$(PYTHON) -m plugrid.sim.extracted build/extracted/$*.spice --rc build/extracted_rc/$*.spice -o $@
 
 # The bridge's netlist holds the subcircuits of every cell it places.
@@ -72,7 +73,7 @@ build/netlists/%.spice: cells/$$*/$$*.sch
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	test -s $@
 
-$(EXAMPLE_FILES) &: $(SOURCES) $(TEMPLATE_GDS) $(INSTALLED)
+$(EXAMPLE_FILES) &: $(SOURCES) plugrid/cli.py plugrid/__main__.py $(TEMPLATE_GDS) $(INSTALLED)
 	$(PYTHON) -m plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/prims/$(EXAMPLE).gds
 
 # SIGN-OFF

@@ -51,5 +51,7 @@ def test_bridge_is_remade_from_the_cells_it_draws():
     for source in ("cells/bridge/layout.py", "cells/deadtime/layout.py", "plugrid/prims/switch.py",
                    "plugrid/prims/driver.py", "plugrid/prims/row.py", "plugrid/sizing/device_table.csv"):
         assert source in needed, source
+    # A bench is no part of a layout, so editing one remakes no GDS.
+    assert "plugrid/sim/bridge_bench.py" not in needed
     assert "build/gds/bridge.gds" in prerequisites("build/extracted/bridge.spice")
     assert "build/extracted_rc/bridge.spice" in prerequisites("build/merged/bridge.spice")
