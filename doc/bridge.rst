@@ -34,11 +34,13 @@ Design
    * - ls_switch
      - sg13_lv_nmos, 2080 um in 104 fingers of 20 um, two rows
    * - driver_hs
-     - six inverters, NMOS 2, 6, 20, 60, 200 and 660 um, each PMOS twice its NMOS
+     - six inverters, NMOS 2, 6, 20, 60, 200 and 660 um, each PMOS twice its NMOS, and a 660 um NMOS
+       foot in series under the last pull-down, its gate ARM
    * - driver_ls
-     - five inverters, NMOS 2, 6, 20, 70 and 240 um, each PMOS twice its NMOS
+     - five inverters, NMOS 2, 6, 20, 70 and 240 um, each PMOS twice its NMOS, the last stage's input
+       brought out as PRE
    * - deadtime
-     - the non-overlap logic with two rppd and MOS-gate delay elements
+     - the non-overlap logic with one rppd and MOS-gate delay element
 
 The switch widths are the bridge sizing's optimum (see the sizing note). The drivers come from its
 driver model: a 2 um first stage, the smallest template unit, and the taper that the stage count
@@ -46,22 +48,36 @@ gives, 3.20 for the high side and 3.29 for the low side, drawn by the Driver pri
 The stage counts are fixed at six and five. The high-side chain then does not invert, since the
 PMOS switch is on with its gate low, and the low-side chain does.
 
-The dead-time cell ANDs PWM with EN, then makes a fast copy of it through two inverters and two
-delayed copies through an inverter, an rppd bar into a 4 um2 NMOS gate, and a second inverter. The
-high side turns on when both the fast and the first delayed copy are high (a NAND2 into the
-non-inverting chain). The low side turns on when both the fast and the second delayed copy are low
-and EN is high (a NOR2 and a NAND2 into the inverting chain). Each switch therefore turns off
-through the fast path and on through its delay. Both paths pass the same sequence of rising and
-falling edges through the same number of stages, seven from the cell's input to each gate, so a
-skew between NMOS and PMOS moves both paths alike.
+The dead time is asymmetric, short on the rising edge and longer on the falling one.
+
+- **Rising edge** (low side off, then high side on). Once the low side is off, LX floats, and the
+  falling gates' coupling and the valley current pull it below ground until the low side's reverse
+  conduction clamps it. The high side then sees VIN plus that drop. Both last driver stages are
+  therefore launched from one edge. PRE, the input of the low side's last stage, also drives the
+  gate of the foot under the high side's last pull-down, so the high side's gate cannot start to
+  fall before the low side's gate does. The rising dead time is the difference of the two last
+  stages, whatever the chains before them do, as long as the high side's chain arrives first.
+- **Falling edge** (high side off, then low side on). The high side turns off through its chain, and
+  the low side turns on after an rppd bar into a MOS gate. The upper end of this window falls as one
+  over the peak current, and its lower end is set by the high side's gate, which lags its driver
+  node through the gate wiring.
+
+The dead-time cell ANDs PWM with EN, then makes a fast copy of it through two inverters and a
+delayed copy through an inverter, an rppd bar into a 4 um2 NMOS gate, and a second inverter. An
+inverter of the fast copy drives the high-side chain, so the high side's last-stage input rises
+well before PRE at every corner and the foot sets the edge. The low side turns on when both copies
+are low and EN is high (a NOR2 and a NAND2 into the inverting chain).
 
 The delay is an rppd resistor into a MOS gate because that product hardly moves with the corner.
 The rppd sheet rises by 11% at the wcs corner while the NMOS gate charge per area falls by 10% at ss,
 so their product stays within 1%, where a chain of inverters slows by 36% at ss_hot (a probe of a
-fan-out-of-four chain at the five corners). Before extraction the schematic gave 150 ps with bars
-of 4.2 and 4.8 um. The extracted bridge gave 179 and 103 ps, because the wiring of the high side's
-gate slows that path in both directions, so the bars were set to 3.15 um (rising edge) and 6.75 um
-(falling edge) on the extracted netlist.
+fan-out-of-four chain at the five corners).
+
+Two other schemes were measured in the review and not taken. A fixed delay on the rising edge
+cannot hold a window of about 20 ps, because the high-side chain runs 74 to 123 ps behind the
+low-side chain over the corners. Sensing the low-side switch gate is too slow, since the high side's
+last stage alone takes 82 to 113 ps, and sense chains built on the bridge gave 169 to 370 ps and
+1.68 to 1.83 V.
 
 Layout
 ~~~~~~
@@ -69,10 +85,20 @@ Layout
 The low side sits at the origin and the high side above it, left aligned. Each driver sits left of
 its switch, and its output strap joins the switch's gate spine through a Metal2 block, with a
 Metal2 strap and Via1 along the whole spine. Further left run two TopMetal1 supply spines, VIN and
-VSS, each fed by one source band of its switch, with a square via stack down to every Metal1 rail.
-The dead-time cell sits left of the spines; its HS output climbs on Metal3 to the high-side
-driver and its LS output runs on Metal2 to the low-side driver. The cell is 186 by 120 um,
-22,342 um2 (sign-off's area figure), inside the plan's 30,000 um2 for the bridge.
+VSS, each fed by one source band of its switch, with a via stack as wide as the spine down to every
+Metal1 rail. The dead-time cell sits left of the spines; its HS output climbs on Metal3 to the
+high-side driver and its LS output runs on Metal2 to the low-side driver. The cell is 215 by 120 um,
+25,735 um2 (sign-off's area figure), inside the plan's 30,000 um2 for the bridge.
+
+The foot of the high-side driver sits right of its OUT strap, under the space that the driver's
+PMOS row leaves free, and the OUT strap joins the gate spine on Metal2 above it. A Metal3 bus over
+the NMOS rows joins the last stage's sources to the foot's drains through short Metal2 pads, each
+with a Via1 and a Via2, because a Metal2 strip between the drain strips would break M2.e. The
+foot's gate bar carries Metal2 and Metal3 bars with a cut on every inner source column, and a
+Metal4 strap 6 um wide climbs from PRE, the low-side driver's Metal2 bar into its last stage, to
+them, on via arrays at both ends. Each driver's Metal1 rails carry Metal2 and Metal3 along their
+length, and Metal2 on their way from the spines, since the last stages' currents cross the whole
+rail.
 
 The switches are drawn with their bands in pairs, S D D S, so that the two drain bands of a row join
 and each row's last source band faces the next row's first. Over every Metal4 band a Metal5 band

@@ -3,8 +3,8 @@ Design review
 
 The plan of buck_phase went through one review round before any design work, with three readers
 hunting faults of ordinary operation, of limits and mode changes, and of budgets. A later review
-added the cases R2.1 and R2.2, and a round on the revised budget, bench windows and error amp added
-R3.1 to R3.3. Every finding changed the plan, and no limit was eased. This table keeps, for each
+added the cases R2.1 and R2.2, a round on the revised budget, bench windows and error amp added
+R3.1 to R3.3, and a round on the asymmetric dead time added R4.1 to R4.6. Every finding changed the plan, and no limit was eased. This table keeps, for each
 finding, the case that fails, its severity, the fix, and the test or run that covers it. Where
 that test belongs to a cell not drawn yet, the row names the cell, and the open item stands in
 ``signoff/pending``.
@@ -160,6 +160,59 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - The error-amp sizing refuses a VCE under 0.25 V at any corner and keeps 24 mV above it at
        ss_hot (``tests/test_erramp_sizing.py``). The erramp cell and its erramp_ac bench come later
        (``plugrid:stretch:erramp_gain``).
+
+   * - R4.1
+     - Released under load, the bridge finishes the inductor current in a body diode: 1.72 to 1.85 V
+       across the high side at 36 and 165 mA, 1.72 V across the low side at 20 mA.
+     - high
+     - EN falling acts at the end of a high-side on-phase, the low side stays on until a zero-current
+       compare, then both release; a damping switch from LX is considered with the soft-start cell.
+     - The bridge holds both switches off with EN low at every corner (rows
+       ``bridge_powerdown_high_side_off`` and ``bridge_powerdown_low_side_off``). The entry run under
+       load comes with the power-down and soft-start cells (``plugrid:bench:powerdown_entry``).
+   * - R4.2
+     - The rising window was taken at ff, but ss_cold is the stress corner, and no fixed delay holds
+       10 ps at ff_cold and the 1.65 V point at ss_cold.
+     - high
+     - Both last driver stages launched from one edge, the low side's last-stage input gating a foot
+       under the high side's last pull-down; the window measured per corner and current.
+     - Rows ``bridge_rise_window`` and ``bridge_stress`` at every corner under ``signoff run``;
+       the window sweep at the five corners and at sf and fs (``make window_sweep``, the bridge note).
+   * - R4.3
+     - The falling window shrinks as one over the current, to about 121 to 133 ps at the wake's 225 mA
+       peak, and no bench read the stress of wake or load steps.
+     - high
+     - Delay set at the peak current of ss_cold and ff_cold, short gate wiring on the high side, the
+       stress printed by load_step and wake.
+     - Row ``bridge_fall_window`` at every corner and the bridge bench's 225 mA figures
+       (``stress_fall_225ma_v``, the bridge note). The load_step and wake figures come with those
+       benches (``buck_phase:spec:droop``, ``buck_phase:spec:wake_peak_current``).
+   * - R4.4
+     - The merged netlist reads the rising dead time about 16 ps short of Magic's rc netlist, which
+       hides some 70 mV of stress.
+     - high
+     - The merged netlist's wiring on nets that no port feeds corrected until the two agree within
+       5 ps, the rising window held on the rc netlist at tt and ss_cold.
+     - Internal nets share the resistance between their instances (``tests/test_extracted.py``, the
+       note on extracted netlists). The comparison at tt and ss_cold stands in the bridge note, and
+       what it leaves open in ``plugrid:check:merged_timing``.
+   * - R4.5
+     - The overlap fault fails row 2 at the fast corners only, and inverting a 10 to 20 ps rising
+       dead time gives too little overlap to matter.
+     - low
+     - The fault inverts both edges into overlap by about the falling dead time, its loss is measured
+       on the new cell, and the entry names the corners that catch it.
+     - Fault ``deadtime_overlap`` under ``signoff run`` and its patch test in
+       ``tests/test_bridge_bench.py``. Its loss at every corner is in the bridge note. Row 2 waits for
+       the steady bench (``plugrid:fault:deadtime_overlap``).
+   * - R4.6
+     - At 20 mA a -44 mA valley lifts LX by at most 0.3 V in a 10 to 50 ps rising dead time, so the
+       high side never turns on at zero voltage.
+     - low
+     - The claim dropped, the switch-node loss at 20 mA counted as hard switching.
+     - The bridge bench prints LX and the stress of each edge at 20 mA (``lx_max_rise_20ma_v``). The
+       sizing still credits a negative valley with part of its swing over a 150 ps dead time
+       (``plugrid:sizing:hard_switching``).
 
 Rules for cells not drawn yet
 -----------------------------
