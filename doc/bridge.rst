@@ -108,7 +108,7 @@ Benches
 -------
 
 The bridge benches live in ``plugrid.sim.bridge_bench``. They measure the cell ``bridge`` (ports
-VIN, VSS, LX, PWM, EN) on its own, without the inductor and the output capacitor, in four plain
+VIN, VSS, LX, PWM, EN) on its own, without the inductor and the output capacitor, in seven plain
 ngspice decks. Each deck has a title line, runs its one analysis from the control block, ends
 that block with ``quit`` and gives a maximum step, and the script refuses a log with anything but
 one "Doing analysis". Each deck runs in its own folder with the kit's ``.spiceinit`` and one
@@ -126,8 +126,10 @@ The same module serves two callers.
 
 The netlist may be flat, as the merged extraction gives it, or hierarchical, as xschem writes it.
 The script expands the subcircuits itself to list every MOS device with its terminal nets, and
-refuses a netlist with no MOS device or with a line it cannot read. It probes the gates as
-``v(xdut.hs_gate)`` and ``v(xdut.ls_gate)``, names that both netlists hold.
+refuses a netlist with no MOS device or with a line it cannot read. Besides subcircuits, kit
+devices, R and C it reads ideal B sources and lossless T lines, which only the tests' stand-in
+bridge holds. It probes the gates as ``v(xdut.hs_gate)`` and ``v(xdut.ls_gate)``, names that both
+netlists hold.
 
 Bench parts
 ~~~~~~~~~~~
@@ -138,13 +140,13 @@ All parts are ideal bench elements at the corner's rail VDD.
    :header-rows: 1
 
    * - part
-     - switching deck
+     - switching decks
      - other decks
    * - rail
-     - VDD through 0.2 nH and 20 mohm to VIN
+     - VDD through 0.2 nH and 20 mohm to VIN (the rail model), or VDD directly on VIN (the stiff rail)
      - VDD directly on VIN
    * - VIN decap
-     - 50 pF direct, and 150 pF in series with 1 ohm
+     - with the rail model, 50 pF direct, and 150 pF in series with 1 ohm
      - none
    * - PWM
      - 100 MHz, 0 to VDD, 50 ps edges, high for 8 ns between the half-rail points
@@ -157,9 +159,38 @@ All parts are ideal bench elements at the corner's rail VDD.
      - a 100 mA source, a forced voltage or 0 V, see below
 
 The switching load stands in for the inductor. It rises from its valley at each rising PWM edge to
-its peak at the falling edge and falls back over the low phase. Its average is 100 mA and its
-ripple is (VDD - 0.9) D / (L f) with D = 0.9 / VDD, L = 20 nH and f = 100 MHz, the ripple of the
-steady converter at that rail.
+its peak at the falling edge and falls back over the low phase. Its ripple is
+(VDD - 0.9) D / (L f) with D = 0.9 / VDD, L = 20 nH and f = 100 MHz, the ripple of the steady
+converter at that rail. Four switching decks differ in their load and rail.
+
+.. list-table:: Switching decks
+   :header-rows: 1
+
+   * - deck
+     - rail
+     - load
+     - edges read
+     - figure suffix
+   * - switching
+     - rail model
+     - 100 mA average
+     - both
+     - none
+   * - switching_stiff
+     - stiff
+     - 100 mA average
+     - both
+     - ``_stiff``
+   * - switching_20ma
+     - rail model
+     - 20 mA average, its valley negative
+     - both
+     - ``_20ma``
+   * - switching_225ma
+     - rail model
+     - 225 mA peak, the wake's inductor peak, its average 225 mA less half the ripple
+     - falling
+     - ``_225ma``
 
 Decks and figures
 ~~~~~~~~~~~~~~~~~
@@ -172,7 +203,18 @@ Decks and figures
      - figures
    * - switching
      - transient over four periods, measured over the last two
-     - deadtime_rise_ps, deadtime_fall_ps, stress_v, vin_min_v, vin_max_v, lx_min_v, lx_max_v
+     - deadtime_rise_ps, deadtime_fall_ps, vin_min_v, vin_max_v, lx_min_v, lx_max_v, stress_rise_v,
+       stress_fall_v, lx_min_rise_v, lx_min_fall_v, and with switching_20ma, stress_v
+   * - switching_stiff
+     - the same
+     - stress_rise_stiff_v, stress_fall_stiff_v, lx_min_rise_stiff_v, lx_min_fall_stiff_v
+   * - switching_20ma
+     - the same
+     - stress_rise_20ma_v, stress_fall_20ma_v, lx_min_rise_20ma_v, lx_min_fall_20ma_v,
+       lx_max_rise_20ma_v, lx_max_fall_20ma_v
+   * - switching_225ma
+     - the same
+     - stress_fall_225ma_v, lx_min_fall_225ma_v
    * - on_resistance
      - operating point
      - ron_high_mohm, ron_low_mohm
@@ -181,17 +223,31 @@ Decks and figures
      - gate_charge_pc
    * - powerdown
      - transient over three periods, averaged over the last two
-     - powerdown_ua, powerdown_hs_gate_min_v, powerdown_ls_gate_max_v
+     - powerdown_ua, powerdown_hs_gate_min_v, powerdown_hs_vgs_min_v, powerdown_ls_gate_max_v
 
 The figures are defined as follows.
 
-- The dead times are taken at the switch gates where they cross half of VDD. On a rising PWM edge,
-  deadtime_rise_ps runs from ls_gate falling to hs_gate falling. On a falling edge,
-  deadtime_fall_ps runs from hs_gate rising to ls_gate rising. Each is the mean over the two edges
-  of its kind in the window, and an overlap comes out negative.
-- stress_v is the largest magnitude of VGS or VDS of any MOS device of the bridge over the window.
-  The report names the device and the terminal that set it.
-- vin_min_v, vin_max_v, lx_min_v and lx_max_v are the extremes of VIN and LX over the window.
+- The dead times are taken in the switching deck at the switch gates where they cross half of VDD.
+  On a rising PWM edge, deadtime_rise_ps runs from ls_gate falling to hs_gate falling. On a falling
+  edge, deadtime_fall_ps runs from hs_gate rising to ls_gate rising. Each is the mean over the two
+  edges of its kind in the window, and an overlap comes out negative.
+- The stress of a device is the magnitude of its VGS or VDS. The window is cut into half-periods,
+  the rising edge's from a rising PWM edge to the next falling one and the falling edge's from a
+  falling PWM edge to the next rising one. stress_rise_v and stress_fall_v are the largest stress
+  of any MOS device of the bridge over the half-periods of that edge, and lx_min_rise_v,
+  lx_min_fall_v, lx_max_rise_20ma_v and lx_max_fall_20ma_v the extremes of LX over them. The
+  suffix names the deck.
+- stress_v is the largest of stress_rise_v, stress_fall_v, stress_rise_20ma_v and
+  stress_fall_20ma_v, both edges at 100 and 20 mA with the rail model. It is the figure that the
+  device stress limit of 1.65 V applies to. The stiff rail and the wake peak are printed beside
+  it and do not enter it.
+- For each stress figure the report, and the command under sign-off, adds a plain line (not
+  ``name = number``) that names the device and terminal that set it with the device's model and
+  nodes, since a merged netlist numbers its devices anew, and the instant and its delay after the
+  PWM edge. For each LX extreme the line gives the instant. stress_v's line also names
+  the per-edge figure it came from.
+- vin_min_v, vin_max_v, lx_min_v and lx_max_v are the extremes of VIN and LX over the whole window
+  of the switching deck.
 - ron_high_mohm is (V(VIN) - V(LX)) / 0.1 A with EN and PWM high and 100 mA pulled out of LX.
   ron_low_mohm is V(LX) / 0.1 A with PWM low and 100 mA pushed into LX. One operating point holds
   both cases as two instances of the bridge. Both figures include whatever wiring resistance the
@@ -205,12 +261,20 @@ The figures are defined as follows.
   gives the high side its largest VDS. The average runs over whole periods after the first.
 - powerdown_hs_gate_min_v and powerdown_ls_gate_max_v are the lowest high-side gate and the highest
   low-side gate over the same window, which show that EN low holds both switches off.
+  powerdown_hs_vgs_min_v is the lowest high-side gate less VIN over that window. The high side is
+  off while it stays at -0.05 V or above.
 
 The transients use a 5 ps step with a 10 ps maximum. The switching deck was compared once at tt on
 the schematic with a run at a 2 ps maximum step and reltol 1e-4. The sharp dip of LX in the dead
-time is the slowest figure to converge, so the maximum step is set by lx_min_v and stress_v. The
-report gives the cost of the switching deck in wall seconds per simulated microsecond on one core,
-ngspice's start included.
+time is the slowest figure to converge, so the maximum step is set by lx_min_v and the stress of
+that deck. The other switching decks keep the same steps and were not compared. The report gives
+the cost of the switching deck (100 mA, rail model) in wall seconds per simulated microsecond on
+one core, ngspice's start included.
+
+The tests run the switching deck at tt on a stand-in bridge whose gates are ideal sources fed from
+PWM through two lossless lines, so that its dead times are the lines' delays. With 120 ps for the
+rising and 170 ps for the falling dead time, and with the two exchanged, the deck reads each
+within 3 ps, so a swapped edge shows.
 
 Figures
 -------

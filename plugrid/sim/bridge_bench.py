@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,6 +17,9 @@ PORTS = ("vin", "vss", "lx", "pwm", "en")
 MOS_MODELS = extracted.MOS_MODELS
 # Kit devices other than MOS that a bridge netlist may hold; they carry no stress figure.
 OTHER_MODELS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1", "dantenna", "dpantenna")
+# Ideal elements that a stand-in bridge of the tests may hold besides R and C: a behavioural source
+# "B n+ n- v=..." and a lossless line "T a+ a- b+ b- z0=... td=...". They carry no stress figure either.
+IDEAL_NODES = {"b": 2, "t": 4}
 
 # BENCH CONDITIONS
 PERIOD = 10e-9
@@ -31,6 +35,8 @@ RAIL_RESISTANCE = 0.02
 DECAP_DIRECT = 50e-12
 DECAP_DAMPED = 150e-12
 DECAP_DAMPING = 1.0
+LIGHT_LOAD = 0.02
+WAKE_PEAK = 0.225
 LX_EDGE = 20e-12
 TIME_STEP = 5e-12
 MAX_STEP = 10e-12
@@ -42,11 +48,7 @@ WINDOW_PERIODS = 2
 CHARGE_START = 1.5 * PERIOD
 POWERDOWN_PERIODS = 3
 
-SWITCHING_FIGURES = ("deadtime_rise_ps", "deadtime_fall_ps", "stress_v", "vin_min_v", "vin_max_v",
-                     "lx_min_v", "lx_max_v")
-DEADTIME_FIGURES = SWITCHING_FIGURES[:2]
-FIGURES = SWITCHING_FIGURES + ("ron_high_mohm", "ron_low_mohm", "gate_charge_pc", "powerdown_ua",
-                               "powerdown_hs_gate_min_v", "powerdown_ls_gate_max_v")
+EDGES = ("rise", "fall")
 ANALYSIS = "Doing analysis"
 
 # The skewed corners characterise the dead time only, with res, cap and hbt typical.
@@ -58,6 +60,54 @@ SKEWED = tuple(devices.Corner(name, process, vdd, temp)
 
 class BenchError(ngspice.SimulationError):
     """A netlist, a run or a figure the bridge benches cannot use."""
+
+
+# SWITCHING RUNS
+@dataclass(frozen=True)
+class SwitchingRun:
+    """One switching deck: its load, its rail and the PWM edges whose half-periods it reads.
+
+    The load's average is current, or current less half the ripple where peak is set, so that
+    current is then the load's peak.
+    """
+    suffix: str
+    current: float
+    peak: bool = False
+    stiff: bool = False
+    edges: tuple = EDGES
+    lx_max: bool = False
+
+    def average(self, vdd):
+        return self.current - ripple(vdd) / 2 if self.peak else self.current
+
+    @property
+    def folder(self):
+        return "switching" + self.suffix
+
+    def figures(self):
+        names = []
+        for edge in self.edges:
+            names += ["stress_%s%s_v" % (edge, self.suffix), "lx_min_%s%s_v" % (edge, self.suffix)]
+            if self.lx_max:
+                names.append("lx_max_%s%s_v" % (edge, self.suffix))
+        return names
+
+
+NOMINAL = SwitchingRun("", LOAD)
+RUNS = (NOMINAL,
+        SwitchingRun("_stiff", LOAD, stiff=True),
+        SwitchingRun("_20ma", LIGHT_LOAD, lx_max=True),
+        SwitchingRun("_225ma", WAKE_PEAK, peak=True, edges=("fall",)))
+# stress_v is the largest stress over both edges of these runs, the rail model's at 100 and 20 mA.
+STRESS_RUNS = RUNS[0], RUNS[2]
+
+SWITCHING_FIGURES = ("deadtime_rise_ps", "deadtime_fall_ps", "stress_v", "vin_min_v", "vin_max_v",
+                     "lx_min_v", "lx_max_v") + tuple(name for run in RUNS for name in run.figures())
+DEADTIME_FIGURES = SWITCHING_FIGURES[:2]
+POWERDOWN_FIGURES = ("powerdown_ua", "powerdown_hs_gate_min_v", "powerdown_hs_vgs_min_v", "powerdown_ls_gate_max_v")
+FIGURES = SWITCHING_FIGURES + ("ron_high_mohm", "ron_low_mohm", "gate_charge_pc") + POWERDOWN_FIGURES
+# The figures whose report names the device and terminal, or the instant, that set them.
+SET_FIGURES = ("stress_v",) + tuple(name for run in RUNS for name in run.figures())
 
 
 # NETLIST
@@ -111,11 +161,23 @@ def read_subcircuits(path):
                 extracted.number(words[3])
             except extracted.NetlistError as error:
                 raise BenchError("%s: %s" % (where, error)) from None
+        elif head[0] in IDEAL_NODES:
+            ideal_element(words, where)
         else:
             raise BenchError("%s: unknown line %r" % (where, line[:60]))
     if current is not None:
         raise BenchError("%s: subcircuit %s has no .ends" % (path, current.name))
     return subcircuits
+
+
+def ideal_element(words, where):
+    """Refuse a B or T line other than its nodes followed by its parameters, "v=" or "z0=" and "td="."""
+    nodes = IDEAL_NODES[words[0][0].lower()]
+    keys = [word.split("=")[0].lower() for word in words[nodes + 1:]]
+    wanted = ["v"] if nodes == 2 else ["z0", "td"]
+    if any("=" in word for word in words[1:nodes + 1]) or sorted(keys) != sorted(wanted):
+        raise BenchError("%s: %s is not %d nodes followed by %s" % (where, words[0], nodes, " and ".join(
+            key + "=" for key in wanted)))
 
 
 def bridge_devices(path):
@@ -174,12 +236,16 @@ def net(word, nodes, prefix):
 
 
 def stress_pairs(found):
-    """The distinct node pairs across which some device sees its VGS or VDS, each with the first such device."""
+    """The distinct node pairs across which some device sees its VGS or VDS, each with the first such device.
+
+    The device is named with its model and nodes, since a merged netlist numbers its devices anew.
+    """
     pairs = {}
     for device in found:
         for terminal, node in (("VGS", device.gate), ("VDS", device.drain)):
             if node != device.source:
-                pairs.setdefault(tuple(sorted((node, device.source))), "%s %s" % (terminal, device.name))
+                pairs.setdefault(tuple(sorted((node, device.source))), "%s %s (%s, %s to %s)" % (
+                    terminal, device.name, device.model, node, device.source))
     return pairs
 
 
@@ -208,9 +274,9 @@ def ripple(vdd):
     return (vdd - VOUT) * (VOUT / vdd) * PERIOD / INDUCTANCE
 
 
-def load_points(vdd, stop):
+def load_points(vdd, stop, average=LOAD):
     """The triangular load: valley at each rising PWM edge, peak at each falling one."""
-    valley, peak = LOAD - ripple(vdd) / 2, LOAD + ripple(vdd) / 2
+    valley, peak = average - ripple(vdd) / 2, average + ripple(vdd) / 2
     points = [(0.0, valley)]
     k = 0
     while rising_edge(k) < stop:
@@ -240,44 +306,98 @@ def window_edges():
             [k for k in periods if start <= falling_edge(k) < stop])
 
 
-def switching_deck(netlist, libraries, vdd, label, pairs, cost=None):
-    """The switching deck with its measures, or with cost set to "bench" or "budget", a 400 ns run without them."""
+def halves(edge):
+    """The spans of the window from each PWM edge of that kind ("rise" or "fall") to the next edge.
+
+    Both kinds together cover the window once, so the largest over both edges is the window's.
+    """
+    start, stop = window()
+    spans = []
+    for k in range(-1, SWITCHING_PERIODS + 1):
+        begin, end = ((rising_edge(k), falling_edge(k)) if edge == "rise" else (falling_edge(k), rising_edge(k + 1)))
+        if end > start and begin < stop:
+            spans.append((max(begin, start), min(end, stop)))
+    return spans
+
+
+def mask(edge):
+    """An ngspice expression, 1 inside the half-periods of that edge and 0 elsewhere."""
+    return " | ".join("((time ge %g) & (time le %g))" % span for span in halves(edge))
+
+
+def rail_lines(vdd, stiff):
+    if stiff:
+        return ["vsupply vin 0 %g" % vdd]
+    return ["vsupply rail 0 %g" % vdd,
+            "lrail rail rail_l %g" % RAIL_INDUCTANCE,
+            "rrail rail_l vin %g" % RAIL_RESISTANCE,
+            "cdirect vin 0 %g" % DECAP_DIRECT,
+            "cdamped vin decap_r %g" % DECAP_DAMPED,
+            "rdamped decap_r 0 %g" % DECAP_DAMPING]
+
+
+def edge_measures(run, pairs):
+    """Per half-period of each edge: every stress pair's largest, and LX's lowest (and highest).
+
+    Outside its half-periods a pair is multiplied by zero and LX moved 100 V away, so that a whole-run
+    measure finds the half-periods' extreme and the instant of it.
+    """
+    lines = ["let pair_%d = abs(%s)" % (index, voltage(first, second)) for index, (first, second) in enumerate(pairs)]
+    for edge in run.edges:
+        lines.append("let %s_half = %s" % (edge, mask(edge)))
+        for index in range(len(pairs)):
+            lines += ["let %s_pair_%d = pair_%d * %s_half" % (edge, index, index, edge),
+                      "meas tran stress_%s_%d max %s_pair_%d" % (edge, index, edge, index)]
+        lines += ["let lx_low_%s = v(lx) + 100 * (1 - %s_half)" % (edge, edge),
+                  "meas tran lx_min_%s min lx_low_%s" % (edge, edge)]
+        if run.lx_max:
+            lines += ["let lx_high_%s = v(lx) - 100 * (1 - %s_half)" % (edge, edge),
+                      "meas tran lx_max_%s max lx_high_%s" % (edge, edge)]
+    return lines
+
+
+def switching_deck(netlist, libraries, vdd, label, pairs, run=NOMINAL, cost=None):
+    """The switching deck of one run with its measures.
+
+    With cost set to "bench" or "budget" it is a 400 ns run of the nominal load without them.
+    """
     start, stop = window()
     if cost:
         stop = COST_STOP
     step, options = COST_SETTINGS[cost or "bench"]
     half = vdd / 2
-    lines = [header("bridge switching at %s: %g V, 100 MHz, duty %g, %g mA load" % (label, vdd, DUTY, 1e3 * LOAD),
-                    libraries, netlist) + options,
-             "vsupply rail 0 %g" % vdd,
-             "lrail rail rail_l %g" % RAIL_INDUCTANCE,
-             "rrail rail_l vin %g" % RAIL_RESISTANCE,
-             "cdirect vin 0 %g" % DECAP_DIRECT,
-             "cdamped vin decap_r %g" % DECAP_DAMPED,
-             "rdamped decap_r 0 %g" % DECAP_DAMPING,
+    average = run.average(vdd)
+    load = "%g mA peak load" % (1e3 * run.current) if run.peak else "%g mA load" % (1e3 * average)
+    title = "bridge switching at %s: %g V, 100 MHz, duty %g, %s, %s" % (
+        label, vdd, DUTY, load, "stiff rail" if run.stiff else "rail model")
+    lines = [header(title, libraries, netlist) + options] + rail_lines(vdd, run.stiff) + [
              pwm_source(vdd),
              "ven en 0 %g" % vdd,
-             "iload lx 0 %s" % pwl(load_points(vdd, stop)),
+             "iload lx 0 %s" % pwl(load_points(vdd, stop, average)),
              "xdut vin 0 lx pwm en %s" % CELL,
              ".control",
              "tran %g %g 0 %g" % (TIME_STEP, stop, step)]
     if cost:
         return "\n".join(lines + ["quit", ".endc", ".end", ""])
-    rises, falls = window_edges()
-    searches = [("ls_fall", "ls_gate", "fall", k, rising_edge(k), falling_edge(k)) for k in rises]
-    searches += [("hs_fall", "hs_gate", "fall", k, rising_edge(k), falling_edge(k)) for k in rises]
-    searches += [("hs_rise", "hs_gate", "rise", k, falling_edge(k), rising_edge(k + 1)) for k in falls]
-    searches += [("ls_rise", "ls_gate", "rise", k, falling_edge(k), rising_edge(k + 1)) for k in falls]
-    for name, node, sense, k, begin, end in searches:
-        lines.append("meas tran %s_%d when v(xdut.%s)=%g %s=1 from=%g to=%g"
-                     % (name, k, node, half, sense, begin, min(end, stop)))
-    lines += ["meas tran vin_min_v min v(vin) from=%g to=%g" % (start, stop),
-              "meas tran vin_max_v max v(vin) from=%g to=%g" % (start, stop),
-              "meas tran lx_min_v min v(lx) from=%g to=%g" % (start, stop),
-              "meas tran lx_max_v max v(lx) from=%g to=%g" % (start, stop)]
-    for index, (first, second) in enumerate(pairs):
-        lines += ["let pair_%d = abs(%s)" % (index, voltage(first, second)),
-                  "meas tran stress_%d max pair_%d from=%g to=%g" % (index, index, start, stop)]
+    if run == NOMINAL:
+        rises, falls = window_edges()
+        searches = [("ls_fall", "ls_gate", "fall", k, rising_edge(k), falling_edge(k)) for k in rises]
+        searches += [("hs_fall", "hs_gate", "fall", k, rising_edge(k), falling_edge(k)) for k in rises]
+        searches += [("hs_rise", "hs_gate", "rise", k, falling_edge(k), rising_edge(k + 1)) for k in falls]
+        searches += [("ls_rise", "ls_gate", "rise", k, falling_edge(k), rising_edge(k + 1)) for k in falls]
+        for name, node, sense, k, begin, end in searches:
+            lines.append("meas tran %s_%d when v(xdut.%s)=%g %s=1 from=%g to=%g"
+                         % (name, k, node, half, sense, begin, min(end, stop)))
+        lines += ["meas tran vin_min_v min v(vin) from=%g to=%g" % (start, stop),
+                  "meas tran vin_max_v max v(vin) from=%g to=%g" % (start, stop),
+                  "meas tran lx_min_v min v(lx) from=%g to=%g" % (start, stop),
+                  "meas tran lx_max_v max v(lx) from=%g to=%g" % (start, stop)]
+    lines += edge_measures(run, pairs)
+    if run == NOMINAL:
+        # VIN at the rising half's LX minimum, printed for the tests' hand check of the stress and not read here.
+        lines += ["let at_lx_min_rise = lx_low_rise eq vecmin(lx_low_rise)",
+                  "let vin_at_lx_min_rise = vecmax(v(vin) * at_lx_min_rise)",
+                  "print vin_at_lx_min_rise"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -343,6 +463,8 @@ xdut vin 0 lx pwm en {cell}
 tran {step} {stop} 0 {maximum}
 meas tran supply_current avg i(vsupply) from={start} to={stop}
 meas tran hs_gate_min min v(xdut.hs_gate) from={start} to={stop}
+let hs_vgs = v(xdut.hs_gate) - v(vin)
+meas tran hs_vgs_min min hs_vgs from={start} to={stop}
 meas tran ls_gate_max max v(xdut.ls_gate) from={start} to={stop}
 quit
 .endc
@@ -390,27 +512,78 @@ def lx_edges(crossings, rises, falls):
     return sum(rise) / len(rise), sum(fall) / len(fall)
 
 
-def largest(stresses):
-    """The name and value of the largest stress; ties keep the first."""
-    if not stresses:
+def largest(values):
+    """The name and value of the largest figure; ties keep the first."""
+    if not values:
         raise BenchError("no stress figure to pick the largest from")
-    name = max(stresses, key=lambda key: stresses[key])
-    return name, stresses[name]
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+AT = re.compile(r"^\s*(\w+)\s*=\s*(%s)\s+at=\s*(%s)\s*$" % (NUMBER, NUMBER))
+
+
+def value_at(text, name, where):
+    """The one value measured under name, and the instant of it."""
+    number = value(text, name, where)
+    found = [m for m in map(AT.match, text.splitlines()) if m and m.group(1) == name]
+    if len(found) != 1:
+        raise BenchError("%s printed %s without the instant of it" % (where, name))
+    return number, float(found[0].group(3))
+
+
+def instant(time, edge):
+    """The instant and its delay after the last PWM edge of that kind, as the report names them."""
+    edge_at = rising_edge if edge == "rise" else falling_edge
+    last = max([edge_at(k) for k in range(-1, SWITCHING_PERIODS + 1) if edge_at(k) <= time], default=None)
+    if last is None:
+        raise BenchError("%.4g s is before every %s PWM edge" % (time, "rising" if edge == "rise" else "falling"))
+    return "at %.3f ns, %.0f ps after the %s PWM edge" % (1e9 * time, 1e12 * (time - last),
+                                                          "rising" if edge == "rise" else "falling")
+
+
+def read_edges(text, where, pairs, run):
+    """The per-edge figures of a run, and for each what set it: a device and terminal, or an instant."""
+    figures, setters = {}, {}
+    for edge in run.edges:
+        stresses, times = {}, {}
+        for index, description in enumerate(pairs.values()):
+            stresses[description], times[description] = value_at(text, "stress_%s_%d" % (edge, index), where)
+        worst, stress = largest(stresses)
+        name = "stress_%s%s_v" % (edge, run.suffix)
+        figures[name], setters[name] = stress, "%s %s" % (worst, instant(times[worst], edge))
+        extremes = [("lx_min", "lx_min_%s" % edge)] + [("lx_max", "lx_max_%s" % edge)] * run.lx_max
+        for stem, measure in extremes:
+            number, time = value_at(text, measure, where)
+            name = "%s_%s%s_v" % (stem, edge, run.suffix)
+            figures[name], setters[name] = number, "LX " + instant(time, edge)
+    return figures, setters
 
 
 def read_switching(text, where, pairs):
+    """The nominal run's dead times, extremes and per-edge figures, the forced LX's edges, and what set each."""
     rises, falls = window_edges()
     names = ["%s_%d" % (name, k) for k in rises for name in ("ls_fall", "hs_fall")]
     names += ["%s_%d" % (name, k) for k in falls for name in ("hs_rise", "ls_rise")]
     crossings = {name: value(text, name, where) for name in names}
     rise, fall = deadtimes(crossings, rises, falls)
-    stresses = {description: value(text, "stress_%d" % index, where)
-                for index, description in enumerate(pairs.values())}
-    worst, stress = largest(stresses)
-    figures = {"deadtime_rise_ps": 1e12 * rise, "deadtime_fall_ps": 1e12 * fall, "stress_v": stress}
+    figures = {"deadtime_rise_ps": 1e12 * rise, "deadtime_fall_ps": 1e12 * fall}
     for name in ("vin_min_v", "vin_max_v", "lx_min_v", "lx_max_v"):
         figures[name] = value(text, name, where)
-    return figures, lx_edges(crossings, rises, falls), worst
+    edges, setters = read_edges(text, where, pairs, NOMINAL)
+    figures.update(edges)
+    return figures, lx_edges(crossings, rises, falls), setters
+
+
+def worst_stress(figures, setters):
+    """stress_v, the largest stress over both edges of the runs in STRESS_RUNS, and what set it."""
+    names = [name for run in STRESS_RUNS for name in run.figures() if name.startswith("stress_")]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError("no %s to take stress_v from" % " ".join(missing))
+    name, stress = largest({name: figures[name] for name in names})
+    return stress, "%s, %s" % (name, setters[name])
 
 
 def run_deck(text, folder, where):
@@ -425,19 +598,37 @@ class Result:
     label: str
     figures: dict
     seconds_per_us: float
-    worst_stress: str
+    setters: dict
+
+
+def powerdown(netlist, libraries, vdd, label, folder):
+    """The power-down deck's figures by name."""
+    where = "the power-down run at %s" % label
+    output, _ = run_deck(powerdown_deck(netlist, libraries, vdd, label), Path(folder) / "powerdown", where)
+    # Both switches held off: the high side's gate near VIN and the low side's near ground.
+    return {"powerdown_ua": -1e6 * value(output, "supply_current", where),
+            "powerdown_hs_gate_min_v": value(output, "hs_gate_min", where),
+            "powerdown_hs_vgs_min_v": value(output, "hs_vgs_min", where),
+            "powerdown_ls_gate_max_v": value(output, "ls_gate_max", where)}
 
 
 def simulate(netlist, libraries, vdd, label, folder, dead_time_only=False):
-    """Every deck of one corner, or the switching deck alone for dead_time_only; the figures by name."""
+    """Every deck of one corner, or the nominal switching deck alone for dead_time_only; the figures by name."""
     folder = Path(folder)
     pairs = stress_pairs(bridge_devices(netlist))
     where = "the switching run at %s" % label
-    output, seconds = run_deck(switching_deck(netlist, libraries, vdd, label, pairs), folder / "switching", where)
-    figures, (rise_start, fall_start), worst = read_switching(output, where, pairs)
+    output, seconds = run_deck(switching_deck(netlist, libraries, vdd, label, pairs), folder / NOMINAL.folder, where)
+    figures, (rise_start, fall_start), setters = read_switching(output, where, pairs)
     cost = seconds / (SWITCHING_PERIODS * PERIOD * 1e6)
     if dead_time_only:
-        return Result(label, {name: figures[name] for name in DEADTIME_FIGURES}, cost, worst)
+        return Result(label, {name: figures[name] for name in DEADTIME_FIGURES}, cost, {})
+    for run in RUNS[1:]:
+        where = "the switching run %s at %s" % (run.suffix.lstrip("_"), label)
+        output, _ = run_deck(switching_deck(netlist, libraries, vdd, label, pairs, run), folder / run.folder, where)
+        edges, edge_setters = read_edges(output, where, pairs, run)
+        figures.update(edges)
+        setters.update(edge_setters)
+    figures["stress_v"], setters["stress_v"] = worst_stress(figures, setters)
     where = "the on-resistance run at %s" % label
     output, _ = run_deck(resistance_deck(netlist, libraries, vdd, label), folder / "on_resistance", where)
     figures["ron_high_mohm"] = value(output, "ron_high_mohm", where)
@@ -446,13 +637,8 @@ def simulate(netlist, libraries, vdd, label, folder, dead_time_only=False):
     output, _ = run_deck(charge_deck(netlist, libraries, vdd, label, rise_start, fall_start),
                          folder / "gate_charge", where)
     figures["gate_charge_pc"] = -1e12 * value(output, "supply_charge", where)
-    where = "the power-down run at %s" % label
-    output, _ = run_deck(powerdown_deck(netlist, libraries, vdd, label), folder / "powerdown", where)
-    figures["powerdown_ua"] = -1e6 * value(output, "supply_current", where)
-    # Both switches held off: the high side's gate near VIN and the low side's near ground.
-    figures["powerdown_hs_gate_min_v"] = value(output, "hs_gate_min", where)
-    figures["powerdown_ls_gate_max_v"] = value(output, "ls_gate_max", where)
-    return Result(label, figures, cost, worst)
+    figures.update(powerdown(netlist, libraries, vdd, label, folder))
+    return Result(label, figures, cost, setters)
 
 
 def simulate_corner(netlist, corner, folder, dead_time_only=False):
@@ -465,24 +651,32 @@ def figure_lines(figures):
     return ["%s = %.6g" % (name, figures[name]) for name in FIGURES if name in figures]
 
 
+def setter_lines(setters):
+    """What set each figure, as plain lines that are not "name = number"."""
+    return ["%s set by %s" % (name, setters[name]) for name in SET_FIGURES if name in setters]
+
+
 def table(results, netlist, date):
     names = [r.label for r in results]
     width = max([len(n) for n in names] + [10])
     lines = ["Bridge benches of %s, run %s." % (netlist, date),
              "A dash marks a figure that the corner does not run; the skewed corners run the dead times only.",
              "",
-             "%-22s" % "figure" + "".join("%*s" % (width + 2, n) for n in names)]
+             "%-24s" % "figure" + "".join("%*s" % (width + 2, n) for n in names)]
     for name in FIGURES + ("switching_s_per_us",):
         cells = []
         for result in results:
             number = result.seconds_per_us if name == "switching_s_per_us" else result.figures.get(name)
             cells.append("%*s" % (width + 2, "-" if number is None else "%.4g" % number))
-        lines.append("%-22s" % name + "".join(cells))
+        lines.append("%-24s" % name + "".join(cells))
     lines += ["",
-              "switching_s_per_us is the wall time of the switching deck per simulated microsecond, ngspice's "
+              "switching_s_per_us is the wall time of the nominal switching deck per simulated microsecond, ngspice's "
               "start included, on one thread a run; every log held one analysis.",
-              "The largest stress at each corner: " + "; ".join("%s %s" % (r.label, r.worst_stress)
-                                                                for r in results if "stress_v" in r.figures)]
+              "stress_v is the largest of the per-edge stresses of the rail model at 100 and 20 mA."]
+    for result in results:
+        if result.setters:
+            lines += ["", "What set the stresses and LX extremes at %s:" % result.label]
+            lines += ["  " + line for line in setter_lines(result.setters)]
     return lines
 
 
@@ -519,7 +713,7 @@ def signoff_main(environment):
     except (ngspice.SimulationError, kit.KitError, OSError) as error:
         sys.stderr.write("bridge_bench: %s\n" % error)
         return 1
-    print("\n".join(figure_lines(result.figures)))
+    print("\n".join(figure_lines(result.figures) + setter_lines(result.setters)))
     return 0
 
 
