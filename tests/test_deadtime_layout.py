@@ -70,22 +70,20 @@ def test_every_port_is_labelled_once_on_its_metal_at_its_edge(layout):
             assert (spot[0].left, spot[0].right) == (box.left, box.right) and spot[0].height() >= 2000
 
 
-def test_both_rppd_bars_are_drawn_at_their_template_lengths(layout):
-    bars = sorted((p.bbox().width(), p.bbox().height()) for p in region(layout, POLYRES).each())
+def test_the_rppd_bar_is_drawn_at_its_template_length(layout):
+    bars = [(p.bbox().width(), p.bbox().height()) for p in region(layout, POLYRES).each()]
     drawn = kdb.Layout()
     drawn.read(str(templates.ensure_template_gds()))
-    planned = []
-    for template in script().RESISTORS.values():
-        shapes = kdb.Region(drawn.cell(template).begin_shapes_rec(drawn.find_layer(*POLYRES))).merged()
-        planned += [(p.bbox().width(), p.bbox().height()) for p in shapes.each()]
-    assert len(bars) == 2 and bars == sorted(planned)
+    template = script().RESISTOR
+    shapes = kdb.Region(drawn.cell(template).begin_shapes_rec(drawn.find_layer(*POLYRES))).merged()
+    assert bars == [(p.bbox().width(), p.bbox().height()) for p in shapes.each()]
     assert all(width == 500 for width, _ in bars)
 
 
-def test_both_moscaps_have_two_fingers_of_one_by_two_um(layout):
+def test_the_moscap_has_two_fingers_of_one_by_two_um(layout):
     gates = region(layout, GATPOLY) & region(layout, ACTIV)
     long = [p.bbox() for p in gates.each() if p.bbox().width() == 1000]
-    assert len(long) == 4 and all(box.height() == 2000 for box in long)
+    assert len(long) == 2 and all(box.height() == 2000 for box in long)
     assert all(p.bbox().width() == 130 for p in gates.each() if p.bbox().width() != 1000)
 
 
@@ -138,7 +136,7 @@ def test_row_bridges_wells_only_closer_than_nw_b_over_their_common_height(tmp_pa
 def test_row_refuses_a_second_part_of_one_key_a_part_without_rail_and_a_row_without_vdd(tmp_path):
     cell = Assembly("row", tmp_path)
     row = Row(cell, 0)
-    load = RcLoad("rppd_3u15")
+    load = RcLoad(script().RESISTOR)
     row.add("P", load, 0)
     with pytest.raises(PrimitiveError, match="twice"):
         row.add("P", load, 9000)

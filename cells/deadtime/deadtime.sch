@@ -306,7 +306,7 @@ C {lab_pin.sym} 1380 480 0 0 {name=l164 sig_type=std_logic lab=delay2_c}
 C {lab_pin.sym} 1420 480 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R2
 w=0.5e-6
-l=6.75e-6
+l=0.5e-6
 model=rppd
 body=VSS
 spiceprefix=X

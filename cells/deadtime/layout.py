@@ -9,7 +9,7 @@ from plugrid.prims.row import RcLoad, Row, drop, wire
 
 # DELAY ELEMENT
 # R2 into the moscap sets the falling dead time; extraction retunes the rppd length here.
-RESISTOR = "rppd_6u75"
+RESISTOR = "rppd_0u5"
 CAPACITOR = "moscap"
 
 # FLOORPLAN (nm)

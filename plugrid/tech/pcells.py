@@ -11,7 +11,7 @@ LENGTH_UM = 0.13
 TAP_SIZE_UM = 1.0
 # Delay elements of the deadtime cell: rppd bars 0.5 um wide, and an NMOS gate of 4 um2 as capacitor.
 RPPD_WIDTH_UM = 0.5
-RPPD_LENGTHS_UM = [3.15, 6.75]
+RPPD_LENGTHS_UM = [0.5]
 MOS_CAPACITOR = {"w": "4u", "l": "1u", "ng": "2"}
 VIA_PAIRS = [
     ("via1", "Metal1", "Metal2"),
