@@ -111,14 +111,20 @@ source bands through a Metal2 extension and Via1 on the tap spine.
 Power path
 ~~~~~~~~~~
 
-The project's power-path check (see the note on it) reads the straps and via arrays of VIN, LX and
-VSS at 165 mA. LX is checked twice, once with the high side and once with the low side, because
-only one switch conducts at a time. Each window starts 2 um left of the switches, so the supply
-branches of the drivers and the dead-time cell, which carry microamperes on average, stay out of
-the via shares. ``tests/test_bridge.py`` runs it on a freshly drawn bridge, and every layer passes.
-The tightest items are the TopMetal2 straps (176 mA against 165 mA), the TopMetal1 band that also
-feeds the VSS spine (47.4 mA against 41.3 mA) and the low side's Metal2 source bands (8.6 mA against
-7.1 mA).
+The project's power-path check (see the note on it) reads the straps, via arrays, Metal1 strips and
+contacts of VIN, LX and VSS at the sizing's highest peak current at 100 mA of load,
+``plugrid.sizing.bridge.peak_current()``, 160.26 mA at ff_cold. LX is checked twice, once with the
+high side and once with the low side, because only one switch conducts at a time. Each window
+starts 2 um left of the switches, so the supply branches of the drivers and the dead-time cell,
+which carry microamperes on average, stay out of the via shares. ``tests/test_bridge.py`` runs it
+on a freshly drawn bridge. Every Metal1 strip and every contact array passes since the switches'
+Metal2 became rails of one track with Via1 along each strip. The low side's Metal3 drain stripes
+still need 3.43 mA where their 1.44 um carries 2.88 mA, because the Metal2 rails spread the drain
+current over the whole finger while the Metal4 bands take it in their middle half. The test keeps
+that verdict as a listed miss, and ``signoff/pending`` holds it as
+``plugrid:layout:bridge_metal3_current``. The tightest passing items are the low side's Via2 on LX
+(420 vias for 168 mA), the TopMetal2 straps (176 mA) and the low side's Metal2 rails on LX (0.84 mA
+against 0.96 mA).
 
 Sign-off
 ~~~~~~~~
@@ -229,8 +235,8 @@ Decks and figures
      - figures
    * - switching
      - transient over four periods, measured over the last two
-     - deadtime_rise_ps, deadtime_fall_ps, vin_min_v, vin_max_v, lx_min_v, lx_max_v, stress_rise_v,
-       stress_fall_v, lx_min_rise_v, lx_min_fall_v, and with switching_20ma, stress_v
+     - deadtime_rise_ps, deadtime_fall_ps, vin_min_v, vin_max_v, lx_min_v, lx_max_v, loss_mw,
+       stress_rise_v, stress_fall_v, lx_min_rise_v, lx_min_fall_v, and with switching_20ma, stress_v
    * - switching_stiff
      - the same
      - stress_rise_stiff_v, stress_fall_stiff_v, lx_min_rise_stiff_v, lx_min_fall_stiff_v
@@ -272,6 +278,9 @@ The figures are defined as follows.
   nodes, since a merged netlist numbers its devices anew, and the instant and its delay after the
   PWM edge. For each LX extreme the line gives the instant. stress_v's line also names
   the per-edge figure it came from.
+- loss_mw is the power drawn from the rail source less the power that the load takes at LX, both
+  averaged over the window's whole periods. It holds conduction, gate drive, the dead-time diodes,
+  the switch node and any overlap. A 0 V source in series with the load reads its current.
 - vin_min_v, vin_max_v, lx_min_v and lx_max_v are the extremes of VIN and LX over the whole window
   of the switching deck.
 - ron_high_mohm is (V(VIN) - V(LX)) / 0.1 A with EN and PWM high and 100 mA pulled out of LX.

@@ -209,8 +209,8 @@ def switching_lines(run):
 
 
 def load_of(lines):
-    (line,) = [line for line in lines if line.startswith("iload lx 0 pwl(")]
-    numbers = [float(word) for word in line[len("iload lx 0 pwl("):-1].split()]
+    (line,) = [line for line in lines if line.startswith("iload lx_load 0 pwl(")]
+    numbers = [float(word) for word in line[len("iload lx_load 0 pwl("):-1].split()]
     return numbers[1::2]
 
 
@@ -261,7 +261,8 @@ EDGES = ("stress_rise_0 = 1.71 at= 2.66e-08\nstress_rise_1 = 0.58 at= 2.66e-08\n
          "stress_fall_0 = 1.64 at= 2.46e-08\nstress_fall_1 = 0.61 at= 2.46e-08\n"
          "lx_min_rise = -0.55 at= 2.661e-08\nlx_min_fall = -0.60 at= 2.4615e-08\n")
 LOG = "".join("%s = %.6e\n" % item for item in CROSSINGS.items()) + (
-    "vin_min_v = 1.03\nvin_max_v = 1.32\nlx_min_v = -0.68 at= 2.46e-08\nlx_max_v = 1.23\n") + EDGES
+    "vin_min_v = 1.03\nvin_max_v = 1.32\nlx_min_v = -0.68 at= 2.46e-08\nlx_max_v = 1.23\n"
+    "rail_power_w = 9.53e-02\nload_power_w = 8.49e-02\n") + EDGES
 
 
 def test_switching_figures_are_read():
@@ -269,6 +270,7 @@ def test_switching_figures_are_read():
     assert figures["deadtime_rise_ps"] == pytest.approx(155)
     assert figures["stress_rise_v"] == pytest.approx(1.71) and figures["stress_fall_v"] == pytest.approx(1.64)
     assert figures["lx_min_fall_v"] == pytest.approx(-0.60)
+    assert figures["loss_mw"] == pytest.approx(10.4)
     assert setters["stress_rise_v"] == "VDS xdut.xm1 at 26.600 ns, 600 ps after the rising PWM edge"
     assert setters["lx_min_fall_v"] == "LX at 24.615 ns, 615 ps after the falling PWM edge"
 
@@ -291,6 +293,8 @@ def test_each_edge_names_its_largest_pair_in_either_order(rise, device):
                                          (LOG.replace("at= 2.46e-08\nstress_fall_1", "at= 2.4x6e-08\nstress_fall_1"),
                                           "stress_fall_0 without the instant"),
                                          (LOG + "vin_min_v = 1.04\n", "2 values of vin_min_v"),
+                                         (LOG.replace("load_power_w =", "load_power ="), "0 values of load_power_w"),
+                                         (LOG.replace("9.53e-02", "9.5.3e-02"), "0 values of rail_power_w"),
                                          (LOG + "stress_rise_1 = 0.5 at= 2.7e-08\n", "2 values of stress_rise_1")])
 def test_missing_or_garbled_figure_fails(text, words):
     with pytest.raises(bridge_bench.BenchError, match=words):
@@ -393,6 +397,13 @@ def test_rising_stress_is_vin_less_the_lx_minimum(run, request):
     vin = bridge_bench.ngspice.figure(log, "vin_at_lx_min_rise")
     hand = vin - measured(figures, "lx_min_rise_v")
     assert measured(figures, "stress_rise_v") == pytest.approx(hand, abs=0.010)
+
+
+def test_extracted_loss_is_near_the_sizing_of_the_bridge(extracted_tt):
+    # The sizing's bridge losses at 100 mA: conduction, gate drive, dead-time diodes and the switch node.
+    losses = sizing_point().losses
+    bridge_part = sum(losses[name] for name in ("conduction", "gate_drive", "deadtime", "switch_node"))
+    assert measured(extracted_tt, "loss_mw") == pytest.approx(1e3 * bridge_part, rel=0.25)
 
 
 @pytest.mark.parametrize("run", ["schematic_tt", "extracted_tt"])

@@ -102,7 +102,7 @@ RUNS = (NOMINAL,
 STRESS_RUNS = RUNS[0], RUNS[2]
 
 SWITCHING_FIGURES = ("deadtime_rise_ps", "deadtime_fall_ps", "stress_v", "vin_min_v", "vin_max_v",
-                     "lx_min_v", "lx_max_v") + tuple(name for run in RUNS for name in run.figures())
+                     "lx_min_v", "lx_max_v", "loss_mw") + tuple(name for run in RUNS for name in run.figures())
 DEADTIME_FIGURES = SWITCHING_FIGURES[:2]
 POWERDOWN_FIGURES = ("powerdown_ua", "powerdown_hs_gate_min_v", "powerdown_hs_vgs_min_v", "powerdown_ls_gate_max_v")
 FIGURES = SWITCHING_FIGURES + ("ron_high_mohm", "ron_low_mohm", "gate_charge_pc") + POWERDOWN_FIGURES
@@ -373,7 +373,8 @@ def switching_deck(netlist, libraries, vdd, label, pairs, run=NOMINAL, cost=None
     lines = [header(title, libraries, netlist) + options] + rail_lines(vdd, run.stiff) + [
              pwm_source(vdd),
              "ven en 0 %g" % vdd,
-             "iload lx 0 %s" % pwl(load_points(vdd, stop, average)),
+             "vload lx lx_load 0",
+             "iload lx_load 0 %s" % pwl(load_points(vdd, stop, average)),
              "xdut vin 0 lx pwm en %s" % CELL,
              ".control",
              "tran %g %g 0 %g" % (TIME_STEP, stop, step)]
@@ -388,6 +389,11 @@ def switching_deck(netlist, libraries, vdd, label, pairs, run=NOMINAL, cost=None
         for name, node, sense, k, begin, end in searches:
             lines.append("meas tran %s_%d when v(xdut.%s)=%g %s=1 from=%g to=%g"
                          % (name, k, node, half, sense, begin, min(end, stop)))
+        # The bridge's loss: the rail's power less the power the load takes at LX, over whole periods.
+        lines += ["let rail_power = -%g * i(vsupply)" % vdd,
+                  "let load_power = v(lx) * i(vload)",
+                  "meas tran rail_power_w avg rail_power from=%g to=%g" % (start, stop),
+                  "meas tran load_power_w avg load_power from=%g to=%g" % (start, stop)]
         lines += ["meas tran vin_min_v min v(vin) from=%g to=%g" % (start, stop),
                   "meas tran vin_max_v max v(vin) from=%g to=%g" % (start, stop),
                   "meas tran lx_min_v min v(lx) from=%g to=%g" % (start, stop),
@@ -571,6 +577,7 @@ def read_switching(text, where, pairs):
     figures = {"deadtime_rise_ps": 1e12 * rise, "deadtime_fall_ps": 1e12 * fall}
     for name in ("vin_min_v", "vin_max_v", "lx_min_v", "lx_max_v"):
         figures[name] = value(text, name, where)
+    figures["loss_mw"] = 1e3 * (value(text, "rail_power_w", where) - value(text, "load_power_w", where))
     edges, setters = read_edges(text, where, pairs, NOMINAL)
     figures.update(edges)
     return figures, lx_edges(crossings, rises, falls), setters
