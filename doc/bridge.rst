@@ -129,12 +129,46 @@ against 0.96 mA).
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/buck_phase.toml`` (2026-12-19) passes drc, lvs and pex for hs_switch,
-ls_switch, driver_hs, driver_ls, deadtime and bridge. LVS of the bridge matches 58 devices and 5
-ports. The fault ``driver_short``, a Metal1 short from the first drain column of the high-side
-driver's last stage to that stage's gate bar, added to the built GDS by ``tests/faults/driver_short.py``,
-fails lvs as it must. Two project rows, ``bridge_deadtime_rise`` and ``bridge_deadtime_fall``, hold
-the dead time between 0 and 200 ps at every corner, which makes sign-off run the bridge bench.
+``signoff run signoff/buck_phase.toml`` (2026-12-20 05:13 UTC) passes drc, lvs and pex for hs_switch,
+ls_switch, driver_hs, driver_ls, deadtime and bridge. LVS of the bridge matches 51 devices and 5
+ports. Two faults are caught.
+
+- ``driver_short``, a Metal1 short from the first drain column of the high-side driver's last stage
+  to that stage's gate bar, added to the built GDS by ``tests/faults/driver_short.py``, fails lvs.
+- ``deadtime_overlap``, the patch ``tests/faults/deadtime_overlap.patch`` applied to a copy and
+  rebuilt with ``make build``, fails ``bridge_deadtime_rise`` at all five corners (-96 to -59 ps).
+
+The project rows of the bridge are these. All but ``bridge_fall_window`` pass at every corner in
+that run; the falling dead time reads 71 and 80 ps at ff_cold and ff_hot, under the row's 100 ps
+(see Dead-time windows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bound
+   * - bridge_deadtime_rise, bridge_deadtime_fall
+     - deadtime_rise_ps, deadtime_fall_ps
+     - 0 to 200 ps, the first dead-time cell's bound
+   * - bridge_rise_window
+     - deadtime_rise_ps
+     - 0 to 21 ps
+   * - bridge_fall_window
+     - deadtime_fall_ps
+     - 100 to 165 ps
+   * - bridge_stress
+     - stress_v
+     - at most 1.65 V
+   * - bridge_powerdown_current
+     - powerdown_ua
+     - at most 14 uA, the bridge's and drivers' share of row 6 at ff_hot
+   * - bridge_powerdown_high_side_off
+     - powerdown_hs_vgs_min_v
+     - at least -50 mV
+   * - bridge_powerdown_low_side_off
+     - powerdown_ls_gate_max_v
+     - within 50 mV of ground
 
 Benches
 -------

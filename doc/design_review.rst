@@ -202,9 +202,10 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - low
      - The fault inverts both edges into overlap by about the falling dead time, its loss is measured
        on the new cell, and the entry names the corners that catch it.
-     - Fault ``deadtime_overlap`` under ``signoff run`` and its patch test in
-       ``tests/test_bridge_bench.py``. Its loss at every corner is in the bridge note. Row 2 waits for
-       the steady bench (``plugrid:fault:deadtime_overlap``).
+     - Fault ``deadtime_overlap`` fails ``bridge_deadtime_rise`` at all five corners under ``signoff
+       run``, and ``tests/test_overlap_fault.py`` applies its patch to a copy and reads both dead times
+       negative. Its loss at every corner, 17.7 to 21.4 mW against about 10 mW, is in the bridge note.
+       Row 2 waits for the steady bench (``plugrid:fault:deadtime_overlap``).
    * - R4.6
      - At 20 mA a -44 mA valley lifts LX by at most 0.3 V in a 10 to 50 ps rising dead time, so the
        high side never turns on at zero voltage.

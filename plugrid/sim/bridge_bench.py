@@ -431,7 +431,7 @@ quit
 
 
 def charge_deck(netlist, libraries, vdd, label, rise_start, fall_start):
-    """LX forced from 0 to VIN at the start of the rising dead time and back at the end of the falling one."""
+    """LX forced from 0 to VIN by the start of the rising dead time and back by the end of the falling one."""
     stop = CHARGE_START + PERIOD
     points = [(0.0, 0.0)]
     k = 0
@@ -509,11 +509,12 @@ def deadtimes(crossings, rises, falls):
 def lx_edges(crossings, rises, falls):
     """When the forced LX of the gate charge deck starts to rise and to fall after each PWM edge, in seconds.
 
-    It rises as the low side's gate passes half the rail going down, and has fallen when that gate
-    passes half the rail going up. The high side is off a whole dead time before and after, and the
-    low side's own conduction while LX moves is fed by the LX source, not by VIN.
+    It has risen when the low side's gate passes half the rail going down, and has fallen when that
+    gate passes half the rail going up, so the high side, which the common launch turns on a few ps
+    after the low side's gate, never conducts while LX moves. The low side's own conduction while LX
+    moves is fed by the LX source, not by VIN.
     """
-    rise = [crossings["ls_fall_%d" % k] - rising_edge(k) for k in rises]
+    rise = [crossings["ls_fall_%d" % k] - LX_EDGE - rising_edge(k) for k in rises]
     fall = [crossings["ls_rise_%d" % k] - LX_EDGE - falling_edge(k) for k in falls]
     return sum(rise) / len(rise), sum(fall) / len(fall)
 
