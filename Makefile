@@ -23,7 +23,7 @@ CELL_MAGIC := $(MERGED:%=build/extracted/%.spice) $(MERGED:%=build/extracted_rc/
 CELL_EXTRACTED := $(MERGED:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
-.PHONY: all templates build buck_phase test budget bridge_bench devices inductor sizing clean
+.PHONY: all templates build buck_phase test budget bridge_bench window_sweep devices inductor sizing clean
 
 all: build
 
@@ -96,6 +96,10 @@ budget: build
 bridge_bench: build
 	$(PYTHON) -m plugrid.sim.bridge_bench --netlist build/merged/bridge.spice \
 	  --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --skewed --cost --folder build/bridge_bench --report build/bridge_bench/report.txt
+
+# The bridge's dead-time windows, its two driver inputs fed apart, at the five corners and sf and fs.
+window_sweep: build
+	$(PYTHON) -m plugrid.sim.window_sweep --netlist build/merged/bridge.spice --report build/window_sweep/report.txt
 
 # SIZING
 # The device table, the inductor ladder and the sizing report are committed; these remake them.
