@@ -21,6 +21,19 @@ def test_dead_time_outputs_and_their_lumps_are_cut(tmp_path):
     assert [d.name for d in found] == ["xdut.xm1", "xdut.xm2", "xdut.xm5", "xdut.xm6"]
 
 
+def test_other_subcircuits_are_kept_whole():
+    other = ".subckt spare a hs_in\nXM9 hs_in a 0 0 sg13_lv_nmos w=1u l=0.13u\nR1 hs_in hs_in__XM3 5\n.ends\n"
+    text, cut = window_sweep.open_inputs(other + DRIVEN.read_text(), "the case")
+    assert cut == ["XM3", "XM4"]
+    assert text.splitlines()[1:5] == other.splitlines()
+
+
+def test_mos_with_three_nodes_fails():
+    text = DRIVEN.read_text().replace("XM5 hs_gate hs_in VSS VSS", "XM5 hs_gate hs_in VSS")
+    with pytest.raises(window_sweep.WindowError, match="XM5 has 3 nodes"):
+        window_sweep.open_inputs(text, "the case")
+
+
 def test_netlist_without_the_driver_inputs_is_refused():
     with pytest.raises(window_sweep.WindowError, match="holds no net hs_in or ls_in"):
         window_sweep.open_inputs(MISSING.read_text(), str(MISSING))

@@ -82,17 +82,20 @@ def open_inputs(text, where="the netlist"):
             inside = len(words) > 1 and words[1].lower() == bridge_bench.CELL
         elif head == ".ends":
             inside = False
-        elif inside and not head.startswith("."):
+        elif inside:
             nodes = element_nodes(words, "%s:%d" % (where, number))
             seen.update(filter(None, map(driver_input, nodes)))
             model = words[len(nodes) + 1].lower() if head[0] == "x" else ""
+            if model in extracted.MOS_MODELS and len(nodes) != 4:
+                raise WindowError("%s:%d: MOS %s has %d nodes where 4 were expected"
+                                  % (where, number, words[0], len(nodes)))
             driven = [driver_input(node) for node in (nodes[0], nodes[2])] if model in extracted.MOS_MODELS else []
             if any(driven):
                 removed.append(words[0])
                 for name in set(filter(None, driven)):
                     cut[name].append(words[0])
                 continue
-        kept.append(words)
+        kept.append((inside and not head.startswith("."), words))
     missing = [name for name in DRIVER_INPUTS if name not in seen]
     if missing:
         raise WindowError("%s: %s holds no net %s" % (where, bridge_bench.CELL, " or ".join(missing)))
@@ -101,21 +104,21 @@ def open_inputs(text, where="the netlist"):
             raise WindowError("%s: no MOS of %s drives %s, so nothing was cut; the sweep needs a flat netlist"
                               % (where, bridge_bench.CELL, name))
     kept = drop_lumps(kept, removed)
-    body = "\n".join(" ".join(words) for words in kept)
+    body = "\n".join(" ".join(words) for _, words in kept)
     return ("* %s with the dead-time cell's outputs cut for the window sweep\n%s\n" % (bridge_bench.CELL, body),
             removed)
 
 
 def drop_lumps(kept, cut):
-    """Without the lump resistors of the cut devices that nothing else touches any more."""
+    """The bridge's lines, each flagged, less the lump resistors of the cut devices that nothing else touches."""
     owners = {instance.lower() for instance in cut}
     used = {}
-    for words in kept:
-        if not words[0].startswith("."):
+    for inside, words in kept:
+        if inside:
             for node in element_nodes(words, words[0]):
                 used[node.lower()] = used.get(node.lower(), 0) + 1
-    return [words for words in kept
-            if not (words[0][0].lower() == "r"
+    return [(inside, words) for inside, words in kept
+            if not (inside and words[0][0].lower() == "r"
                     and any(lump_of(node, owners) and used[node.lower()] == 1 for node in words[1:3]))]
 
 
