@@ -30,10 +30,10 @@ EDGE_TYPES = ("rising", "falling")
 OVERLAP_CURRENT = 0.05
 CURRENT_WINDOW = 1e-9
 # Skews in ps: of hs_in's fall behind ls_in's rise on the rising edge, of ls_in's fall behind hs_in's
-# rise on the falling edge. On the development bridge of 2026-12-20 the rising dead time at the gates
-# was the skew plus 70 to 95 ps, held near 50 to 65 ps by the interlock below a skew of about -25 ps,
-# and the falling one the skew less 75 to 95 ps, so the falling sweep sits at later skews. The edge
-# not swept keeps its rest skew, clear of shoot-through.
+# rise on the falling edge. On the merged bridge of 2026-12-20 the rising dead time at the gates was
+# the skew plus 42 to 69 ps, held at 11 to 18 ps by the interlock from a skew of about -100 ps down,
+# and the falling one the skew less 41 to 54 ps. The edge not swept keeps its rest skew, clear of
+# shoot-through.
 SKEWS = {"rising": (-150.0, -100.0, -50.0, -25.0, 0.0, 25.0, 50.0, 75.0, 100.0, 150.0),
          "falling": (-90.0, -40.0, 0.0, 40.0, 80.0, 120.0, 160.0, 200.0, 240.0, 300.0)}
 REST_SKEWS = {"rising": 0.0, "falling": 240.0}
