@@ -476,6 +476,155 @@ side's gate passes half the rail going down and has it down as that gate passes 
 up, a whole dead time after the high side's gate; any current of the low side while LX moves comes
 from the LX source, not from VIN.
 
+Dead-time windows
+-----------------
+
+``plugrid.sim.window_sweep`` measures the window of each dead time on the flat merged bridge, with
+the two driver inputs fed apart by the bench instead of by the dead-time cell. Below a window's lower
+edge both switches conduct together, above its upper edge LX falls below ground until the low side's
+body diode clamps it and the high side sees more than the stress limit.
+
+The sweep cuts the dead-time cell's output stages from the netlist: every MOS of the bridge whose
+drain or source is ``hs_in`` or ``ls_in``, or one of their lumped nodes such as ``hs_in__XM14``, and
+the lump resistors then left alone on the cut devices' nodes. It refuses, with one line and exit 2,
+a netlist without both nets or with nothing cut on either of them, a hierarchical netlist among them.
+Two PWL sources then drive ``xdut.hs_in`` and ``xdut.ls_in`` from 0 to the corner's VDD with 50 ps
+edges. The rest of each deck is the bridge bench's switching deck (rail, decaps, PWM, EN, the
+triangular LX load, 100 MHz, duty 0.8, the window of the last two periods, the stress pairs, one
+analysis, a 10 ps maximum step, one ngspice thread and a folder per run). PWM still runs what is left
+of the dead-time cell, so its supply current stays in the input current at every point.
+
+.. list-table:: The two sweeps
+   :header-rows: 1
+
+   * - edge
+     - first input, at the PWM edge
+     - second input, a skew later
+     - skews, ps
+   * - rising
+     - ls_in rises, low side off
+     - hs_in falls, high side on
+     - -150, -100, -50, -25, 0, 25, 50, 75, 100, 150
+   * - falling
+     - hs_in rises, high side off
+     - ls_in falls, low side on
+     - -90, -40, 0, 40, 80, 120, 160, 200, 240, 300
+
+The edge that is not swept keeps a rest skew, 0 ps on the rising edge and 240 ps on the falling
+one. Each point gives the swept edge's dead time at the switch gates (half-rail crossings of
+``hs_gate`` and ``ls_gate``, as the bridge bench takes them), the largest VGS or VDS of any bridge
+device over that edge's half periods, the LX minimum over them, and the peak input current from the
+rail source over the 1 ns after the first input moves.
+
+We define the two edges of each window from these points, interpolating linearly between them.
+
+- The overlap edge is the dead time at which the input current peak first exceeds its value at the
+  longest swept dead time by 50 mA, going to shorter dead times.
+- The stress edge is the dead time at which the largest stress first reaches 1.65 V, the
+  device_stress row of the limits file, going to longer dead times from the least stressed point.
+  Starting there keeps out deep overlap, where the rail rings after shoot-through and the stress
+  passes 1.65 V at the ff corners.
+- An edge the sweep does not reach has no number. The report says "not reached within the sweep",
+  or "reached at every dead time swept" for a stress edge below the sweep.
+
+Each corner runs three loads, the bench's triangle moved as a whole: 100 mA average for both edges,
+a 117 mA valley for the rising edge, and a 225 mA peak for the falling edge.
+
+Results
+~~~~~~~
+
+We ran the sweep once at the seven corners, as ``make window_sweep`` runs it with five jobs, on a copy
+of ``build/merged/bridge.spice`` written 2026-12-20 04:37 UTC. It ran from 04:54 to 05:16 UTC, 287 runs
+of about 23 s each on one thread, five at a time on a shared machine.
+
+.. list-table:: Window edges in ps of dead time at the switch gates
+   :header-rows: 1
+
+   * - corner
+     - rising stress, 100 mA
+     - rising stress, 117 mA valley
+     - falling overlap, 100 mA
+     - falling overlap, 225 mA peak
+     - falling stress, 100 mA
+     - falling stress, 225 mA peak
+   * - tt
+     - 74
+     - 41
+     - -71
+     - -80
+     - 127
+     - 90
+   * - ss_cold
+     - 45
+     - 26
+     - -127
+     - -134
+     - 117
+     - 60
+   * - ss_hot
+     - 90
+     - 44
+     - -117
+     - -125
+     - 132
+     - 77
+   * - ff_cold
+     - 64
+     - 37
+     - -47
+     - -56
+     - 123
+     - 92
+   * - ff_hot
+     - 118
+     - 57
+     - -30
+     - -48
+     - 135
+     - 99
+   * - sf
+     - 69
+     - 40
+     - -63
+     - -75
+     - 129
+     - 91
+   * - fs
+     - 87
+     - 43
+     - -76
+     - -85
+     - 126
+     - 83
+
+- The rising overlap edge is not reached at any corner or load. The interlock holds the rising dead
+  time at 11 to 17 ps however early hs_in falls, and the input current stays flat there.
+- The rising window therefore has only its stress edge, lowest at 26 ps, at ss_cold with the 117 mA
+  valley. The bridge's own 15.0 to 20.4 ps (Figures) lie below it at every corner, and so does the
+  row ``bridge_rise_window``'s 21 ps.
+- The falling window at 100 mA runs from the overlap edge, below zero at every corner, to the stress
+  edge, lowest at 117 ps at ss_cold. The bridge's own falling dead time, 71 to 132 ps, lies inside it
+  at tt and the ff corners and 7 and 15 ps above it at ss_cold and ss_hot. There the bench's own stress
+  reads 1.595 and 1.534 V, under 1.65 V, so the sweep's stress edge, taken with ideal driver inputs,
+  sits some 10 ps below what the cell itself gives. ``bridge_fall_window`` holds the sweep's bound and
+  stays open at the two ss corners.
+- At the 225 mA peak the falling window closes to 60 ps at ss_cold, and none of the bridge's falling
+  dead times at ss fits. The bench's 225 mA figures read 1.91 and 1.99 V at ss_hot and ss_cold. The
+  delay is set at the 100 mA peak, as planned, and the wake bench will print the stress of a real wake.
+- The overlap edges of the falling edge are negative. The rail's 0.2 nH and the decaps carry the
+  shoot-through, so the rail source sees 50 mA more only after 30 to 134 ps of overlap, and the
+  definition admits that much. A second look at the bridge's own current came from the merged
+  netlist's lumped source resistor of the high side at ff_cold: with 72 ps of falling dead time its
+  current does not rise above the 147 mA it carries before the edge, so the high side does not
+  conduct with the low side there.
+- At ff_cold and ff_hot, the deepest falling overlaps swept, 219 to 243 ps, lift the stress to
+  1.70 to 1.78 V through the ringing rail. This is the stress the stress edge's starting point keeps out.
+
+The sweep cuts the dead-time cell's output stages, so its windows belong to the drivers and switches
+alone. They were unchanged between the netlist swept and the one signed off, which differ only in the
+dead-time cell's rppd bar. We ran neither Magic's full "rc" netlist nor the schematic through the
+sweep, and the rest skews stay the same at every corner.
+
 Comparison with the sizing
 --------------------------
 
