@@ -41,6 +41,7 @@ specification not built yet.
 | `make build` | GDS, schematic netlists and the project's extracted netlists of every cell, and the example switch; it may run `signoff extract`, never `signoff run` |
 | `make budget` | times one transient of each netlist of the switch pair on one core, and compares the merged switches with Magic's netlists |
 | `make bridge_bench` | runs the bridge benches on the extracted bridge at the five corners and the skewed sf and fs corners, and times 400 ns of switching on one core |
+| `make window_sweep` | feeds the extracted bridge's driver inputs apart and sweeps each dead time at the five corners and at sf and fs, for the window between overlap and the 1.65 V stress point |
 | `plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/sw.gds` | one switch to GDS and SPICE |
 | `plugrid prim driver --stages 6 --taper 3.196 --first 2 -o build/driver.gds` | one tapered inverter chain to GDS and SPICE |
 | `python -m plugrid.checks.power_path build/gds/bridge.gds --cell bridge --net VIN=0.165 --window VIN=X0,Y0,X1,Y1 ...` | the current densities of a cell's power path, from the SG13G2 Process Specification; a net gets one window for each switch it conducts through |
