@@ -170,6 +170,55 @@ that run; the falling dead time reads 71 and 80 ps at ff_cold and ff_hot, under 
      - powerdown_ls_gate_max_v
      - within 50 mV of ground
 
+The overlap fault
+~~~~~~~~~~~~~~~~~
+
+The patch of ``deadtime_overlap`` turns the high side's inverter into a NOR2 of the fast and the
+delayed copy, and LO into a NAND2, so the high side turns on early and off late and the low side the
+other way round. It also ties the foot's gate to VIN, since the common launch would otherwise keep the
+rising edge from overlapping. ``tests/test_overlap_fault.py`` applies the patch to a copy of
+``cells/`` and reads both dead times on its schematic: negative with the patch and positive without.
+We built the patched copy once with ``make build`` and ran the bridge bench's switching deck on its
+merged netlist at each corner (2026-12-20, 05:15 UTC).
+
+.. list-table:: The overlap fault at 100 mA
+   :header-rows: 1
+
+   * - corner
+     - rise, ps
+     - fall, ps
+     - loss, mW
+     - loss of the clean bridge, mW
+   * - tt
+     - -73.6
+     - -240.8
+     - 19.42
+     - 10.39
+   * - ss_cold
+     - -78.3
+     - -292.5
+     - 17.65
+     - 11.27
+   * - ss_hot
+     - -96.5
+     - -275.3
+     - 18.43
+     - 11.61
+   * - ff_cold
+     - -59.2
+     - -215.1
+     - 20.72
+     - 9.74
+   * - ff_hot
+     - -69.8
+     - -200.5
+     - 21.39
+     - 10.18
+
+The fault costs 6.4 to 11.2 mW at 100 mA, most at the ff corners. Its rising dead time is negative
+at all five corners, so ``bridge_deadtime_rise`` catches it everywhere. Whether it fails row 2 waits
+for the converter's steady bench (``plugrid:fault:deadtime_overlap``).
+
 Benches
 -------
 
@@ -348,7 +397,7 @@ within 3 ps, so a swapped edge shows.
 Figures
 -------
 
-``make bridge_bench`` (2026-12-20 00:27 UTC, the extracted netlist ``build/merged/bridge.spice``)
+``make bridge_bench`` (2026-12-20 05:34 UTC, the extracted netlist ``build/merged/bridge.spice``)
 gave these figures. The skewed corners run the dead times only.
 
 .. list-table:: Bridge figures at the five corners
@@ -361,120 +410,171 @@ gave these figures. The skewed corners run the dead times only.
      - ff_cold
      - ff_hot
    * - deadtime_rise_ps
-     - 149.3
-     - 184.7
-     - 167.5
-     - 136.7
-     - 125.1
+     - 16.55
+     - 20.36
+     - 18.4
+     - 15.93
+     - 14.99
    * - deadtime_fall_ps
-     - 152.0
-     - 176.6
-     - 172.0
-     - 129.6
-     - 130.0
-   * - ron_high_mohm
-     - 481.0
-     - 551.8
-     - 607.6
-     - 374.1
-     - 405.8
-   * - ron_low_mohm
-     - 512.5
-     - 515.6
-     - 590.2
-     - 468.3
-     - 537.5
-   * - gate_charge_pc
-     - 25.92
-     - 23.20
-     - 23.34
-     - 29.98
-     - 32.46
-   * - powerdown_ua
-     - 0.174
-     - 0.014
-     - 0.231
-     - 0.179
-     - 10.69
-   * - powerdown_hs_gate_min_v
-     - 1.20
-     - 1.14
-     - 1.14
-     - 1.26
-     - 1.26
-   * - powerdown_ls_gate_max_v
-     - 1e-7
-     - 7e-9
-     - 1e-7
-     - 2e-7
-     - 5e-6
+     - 101.4
+     - 124
+     - 131.5
+     - 71.39
+     - 79.6
    * - stress_v
-     - 1.698
-     - 1.788
-     - 1.680
-     - 1.726
-     - 1.652
-   * - vin_min_v, vin_max_v
-     - 1.110, 1.312
-     - 1.060, 1.235
-     - 1.055, 1.235
-     - 1.165, 1.389
-     - 1.160, 1.389
-   * - lx_min_v, lx_max_v
-     - -0.536, 1.213
-     - -0.618, 1.141
-     - -0.569, 1.138
-     - -0.512, 1.286
-     - -0.443, 1.285
+     - 1.413
+     - 1.595
+     - 1.534
+     - 1.501
+     - 1.47
+   * - stress_rise_v
+     - 1.343
+     - 1.509
+     - 1.38
+     - 1.4
+     - 1.347
+   * - stress_fall_v
+     - 1.413
+     - 1.595
+     - 1.534
+     - 1.501
+     - 1.47
+   * - stress_rise_stiff_v
+     - 1.369
+     - 1.528
+     - 1.406
+     - 1.393
+     - 1.345
+   * - stress_fall_stiff_v
+     - 1.337
+     - 1.59
+     - 1.533
+     - 1.382
+     - 1.35
+   * - stress_rise_20ma_v
+     - 1.322
+     - 1.27
+     - 1.254
+     - 1.393
+     - 1.339
+   * - stress_fall_20ma_v
+     - 1.367
+     - 1.293
+     - 1.282
+     - 1.453
+     - 1.42
+   * - stress_fall_225ma_v
+     - 1.684
+     - 1.991
+     - 1.911
+     - 1.542
+     - 1.55
+   * - lx_min_rise_v
+     - -0.2116
+     - -0.4393
+     - -0.3097
+     - -0.1483
+     - -0.0761
+   * - lx_min_fall_v
+     - -0.129
+     - -0.4349
+     - -0.3652
+     - -0.0679
+     - -0.07312
+   * - lx_max_rise_20ma_v
+     - 1.264
+     - 1.192
+     - 1.192
+     - 1.334
+     - 1.336
+   * - loss_mw
+     - 10.39
+     - 11.27
+     - 11.61
+     - 9.739
+     - 10.18
+   * - ron_high_mohm
+     - 491.2
+     - 562.1
+     - 617.9
+     - 384.2
+     - 415.8
+   * - ron_low_mohm
+     - 542.5
+     - 545.8
+     - 620.4
+     - 498.1
+     - 567.4
+   * - gate_charge_pc
+     - 27.97
+     - 25.84
+     - 25.69
+     - 30.69
+     - 31.26
+   * - powerdown_ua
+     - 1.354
+     - 0.06336
+     - 1.125
+     - 1.434
+     - 8.444
+   * - vin_min_v
+     - 1.087
+     - 1.04
+     - 1.038
+     - 1.137
+     - 1.137
+   * - vin_max_v
+     - 1.326
+     - 1.248
+     - 1.247
+     - 1.404
+     - 1.404
 
-.. list-table:: Dead time at the skewed corners, ps
+.. list-table:: Dead times at the skewed corners, ps
    :header-rows: 1
 
    * - corner
      - rise
      - fall
    * - sf, 27 C, 1.2 V
-     - 137.9
-     - 153.8
+     - 17.97
+     - 93.66
    * - sf, -40 C, 1.26 V
-     - 139.9
-     - 151.2
+     - 17.43
+     - 80.83
    * - sf, 85 C, 1.14 V
-     - 136.2
-     - 159.6
+     - 19.17
+     - 107.4
    * - fs, 27 C, 1.2 V
-     - 162.1
-     - 147.6
+     - 15.26
+     - 106.5
    * - fs, -40 C, 1.26 V
-     - 162.3
-     - 145.5
+     - 14.93
+     - 94.19
    * - fs, 85 C, 1.14 V
-     - 161.7
-     - 152.6
+     - 16.13
+     - 118.7
 
-The dead time is 149 and 152 ps at tt. It grows by at most 35 ps at ss (ss_cold, rising edge),
-inside the 50 ps allowed, and is at least 125 ps everywhere, the skewed corners included. With EN
-low and PWM running, the high side's gate stays at VIN and the low side's within 5 uV of ground,
-so both switches are held off. One build of the same layout in between gave 147 and 150 ps at tt.
-Magic's rc netlists of the builds name and split the wiring nodes differently; which part of the
-extraction moved the dead time was not traced.
+The rising dead time is 15.0 to 20.4 ps at the five corners and 14.9 to 19.2 ps at the skewed ones,
+the difference of the two last driver stages that the common launch leaves. The falling dead time is
+71 to 132 ps. Its spread over the corners lies in the gates of the delay path, since the rppd bar is
+0.5 um, the shortest drawn, and the two driver chains after the cell differ by at most 11 ps.
 
-The largest stress is always VDS of the high side while the low side's body diode holds LX below
-ground in the dead time. It reads 1.652 to 1.788 V, above the 1.65 V of the device_stress row at every
-corner. This bench drives LX with an ideal current of 100 mA average (peak 156 mA at 1.2 V), so
-the converter's steady bench, which carries that row, will see the same. The undershoot lasts as
-long as the falling dead time; the fix belongs to the converter work and is listed in
-``signoff/pending``.
+The largest stress is 1.41 to 1.60 V at 100 and 20 mA, under the 1.65 V of ``bridge_stress`` at
+every corner. At the ss corners it is the high side's VDS on the falling edge, and at tt and the ff corners the high side's
+last-stage NMOS, whose drain follows the switch gate over VIN while the foot holds its source at
+ground. With a stiff rail the rising stress reads up to 26 mV more. At 20 mA, with a negative valley,
+LX rises at most 76 mV over the rail in the rising dead time. At the wake's 225 mA peak the falling
+edge reads 1.91 and 1.99 V at ss_hot and ss_cold, a printed figure; the wake bench will print a
+real wake's.
 
-The power-down current is 10.7 uA at ff_hot with LX at 0 V. The sizing predicts 6.58 uA for the
-high side and 4.84 uA for the held drivers, 11.4 uA in all.
+With EN low and PWM running, the high side's gate stays within 7.3 uV of VIN and the low side's within
+3 uV of ground. The power-down current is 8.4 uA at ff_hot with LX at 0 V, inside the 14 uA of
+``bridge_powerdown_current``. The sizing predicts 11.4 uA; the bridge before the common launch read
+10.7 uA, and the difference is not traced (a listed miss in ``tests/test_bridge_bench.py``).
 
-The gate charge deck first moved LX in the middle of each dead time. Integrating the current of the
-LX source showed a net 4.5 pC per period at tt and 13.7 pC at ff_hot, where the high side still
-conducted while LX fell, and the figure read 31.3 and 44.3 pC. The deck now moves LX up as the low
-side's gate passes half the rail going down and has it down as that gate passes half the rail going
-up, a whole dead time after the high side's gate; any current of the low side while LX moves comes
-from the LX source, not from VIN.
+The bridge's loss at 100 mA is 9.7 to 11.6 mW: conduction, gate drive, the dead-time diodes and the
+switch node.
 
 Dead-time windows
 -----------------
@@ -630,49 +730,54 @@ Comparison with the sizing
 
 ``tests/test_bridge_bench.py`` runs every deck at tt on the schematic and on the extracted netlist
 and compares them with the bridge sizing. The sizing's on-resistance is the device table's channel
-plus a wiring allowance of 30 mohm per switch, and its gate charge counts both switch gates and both
-chains' gates and drains.
+plus a wiring allowance of 30 mohm per switch. Its gate charge counts both switch gates, both chains'
+gates and drains, and the foot's gate, 1.34 pC, which the test adds to the sizing's own sum.
 
-.. list-table:: tt, extracted bridge against the sizing (a 10% limit)
+.. list-table:: tt, extracted bridge of 2026-12-20 05:34 UTC against the sizing (a 10% limit)
    :header-rows: 1
 
    * - figure
      - bridge
      - sizing
      - difference
-   * - high side on-resistance, channel only (less the lumped wiring of 134 mohm)
+   * - high side on-resistance, channel only (less the lumped wiring of 144 mohm)
      - 347 mohm
      - 355 mohm
      - -2.3%
-   * - low side on-resistance, channel only (less 236 mohm)
+   * - low side on-resistance, channel only (less 267 mohm)
      - 276 mohm
      - 287 mohm
-     - -3.9%
+     - -4.0%
    * - high side on-resistance
-     - 481 mohm
+     - 491 mohm
      - 385 mohm
-     - +25%
+     - +28%
    * - low side on-resistance
-     - 512 mohm
+     - 543 mohm
      - 317 mohm
-     - +61%
+     - +71%
    * - gate charge per period
-     - 25.9 pC
-     - 26.6 pC
-     - -2.6%
+     - 28.0 pC
+     - 27.9 pC
+     - +0.2%
+   * - loss at 100 mA (a 25% limit), against conduction, gate drive, dead-time diodes and switch node
+     - 10.4 mW
+     - 9.4 mW
+     - +11%
 
-The channel and the gate charge agree within 4%. The two whole on-resistances miss and stay in the
+The channel, the gate charge and the loss agree. The two whole on-resistances miss and stay in the
 tests as listed misses.
 
-- The wiring is 134 mohm in the high side and 236 mohm in the low side, against the 30 mohm that the
+- The wiring is 144 mohm in the high side and 267 mohm in the low side, against the 30 mohm that the
   sizing allows. Magic's extraction rules count 9 ohm for each of Via1 to Via4, 2.2 ohm for TopVia1
-  and 1.1 ohm for TopVia2. The TopVia2 arrays of the narrow low side and the Via2 and Via3 arrays
-  under its Metal3 stripes take the largest shares. Pairing the bands took the wiring down from 176
-  and 284 mohm.
+  and 1.1 ohm for TopVia2. The switches' Metal2 rails, which let every Metal1 strip pass the
+  power-path check, carry fewer Via2 than the earlier bands (420 against 798 on the low side's LX),
+  and the low side's wiring rose from 236 mohm. At 100 mA that costs the low side about 0.06 mW.
 - With the measured wiring the sizing finds no pair of widths that keeps the 0.06 duty margin at
-  ss_hot and 100 mA within the leakage budget. At the drawn widths the margin is 0.050 and the worst
-  efficiency at 60 mA is 83.5%, from the sizing code with each switch's table resistance raised by
-  its measured wiring. This stands in ``signoff/pending`` as ``plugrid:sizing:bridge_wiring``.
+  ss_hot and 100 mA within the leakage budget. At the drawn widths, with the earlier 134 and 236
+  mohm, the margin was 0.050 and the worst efficiency at 60 mA 83.5%, from the sizing code with each
+  switch's table resistance raised by its measured wiring; it was not run again with the new
+  figures. This stands in ``signoff/pending`` as ``plugrid:sizing:bridge_wiring``.
 
 Magic's full rc netlist
 -----------------------
@@ -719,8 +824,11 @@ Cost
 ----
 
 ``make bridge_bench`` times 400 ns of the switching deck at tt on the merged netlist, one thread,
-after the corner runs, with nothing else running. The run of 2026-12-20 00:27 UTC gave 66.3 s per
-simulated us at the bench's 10 ps maximum step and 33.4 s at the plan's budget step of 100 ps with
-trtol=1. The run at 00:02 UTC, on the same machine, gave 93.1 and 40.0 s, so these figures carry a
-spread of some tens of percent from run to run. The 40 ns switching decks of the corner runs read
-71 to 93 s per simulated us, ngspice's start included and three runs at a time.
+after the corner runs. The run of 2026-12-20 05:34 UTC gave 158.8 s per simulated us at the bench's
+10 ps maximum step and 67.7 s at the plan's budget step of 100 ps with trtol=1, while two runs of
+Magic's full rc netlist shared the machine. The bridge before the common launch gave 66.3 and 33.4 s
+on a quiet machine at 00:27 UTC, and 93.1 and 40.0 s at 00:02 UTC, so these figures carry a spread of
+some tens of percent from run to run and the load of the later run. The merged netlist grew by one
+device group and the foot's wiring; the cost was not measured again on a quiet machine. Each corner
+of the bench now runs four switching decks of 40 ns, which read 111 to 154 s per simulated us in that
+run, ngspice's start included and three corners at a time.

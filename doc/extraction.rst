@@ -82,7 +82,7 @@ Equal finger currents make the lumped value an upper bound. The real currents fa
 near the port, and of all distributions they dissipate the least, so the lumped resistance reads
 slightly high. The gap grows with the wiring's share of the on-resistance.
 
-.. list-table:: Lumped wiring resistance, ``make build`` of 2026-12-19
+.. list-table:: Lumped wiring resistance, ``make build`` of 2026-12-20 04:54 UTC
    :header-rows: 1
 
    * - cell
@@ -91,25 +91,30 @@ slightly high. The gap grows with the wiring's share of the on-resistance.
      - source
      - bulk
    * - hs_switch
-     - 0.188 ohm
+     - 0.200 ohm
      - 1.924 ohm
-     - 0.272 ohm
+     - 0.299 ohm
      - 0.979 ohm
    * - ls_switch
-     - 0.170 ohm
+     - 0.188 ohm
      - 1.496 ohm
-     - 0.258 ohm
+     - 0.288 ohm
      - 1.301 ohm
    * - high side in the bridge
-     - 0.068 ohm
-     - 5.166 ohm
-     - 0.066 ohm
-     - 0.619 ohm
+     - 0.072 ohm
+     - 2.021 ohm
+     - 0.072 ohm
+     - 0.712 ohm
    * - low side in the bridge
-     - 0.108 ohm
-     - 2.874 ohm
-     - 0.129 ohm
-     - 1.203 ohm
+     - 0.121 ohm
+     - 1.192 ohm
+     - 0.146 ohm
+     - 1.334 ohm
+
+The switches' Metal2 became rails of one track in this build (see the note on the primitives), which
+raised the standalone drain and source lumps by a few percent. The gates in the bridge now come from
+the resistance between the driver's drains and the switch's gates; reduced from the named node as
+before, the high side's gate read 5.28 ohm in the first build of the common launch.
 
 A standalone switch takes its current at one port label on a Metal4 strap. In the bridge the
 TopMetal2 straps feed the switches through TopMetal1 bands over every pair of Metal4 bands, which
@@ -125,7 +130,8 @@ benches at tt and 27 C, one thread per ngspice run. The on-resistance bench hold
 VDS at 50 mV (for hs_switch, the source at 1.2 V, the gate at 0 V and the drain at 1.15 V) and
 divides VDS by the drain current. The drain capacitance bench holds the switch off, biases the drain
 at 0.6 V and reads the capacitance from the AC current at 1 MHz. The figures are from the run of
-``make budget`` on 2026-12-19, written to ``build/budget/switch_bench.txt``.
+``make budget`` on 2026-12-19, written to ``build/budget/switch_bench.txt``. The switches took their Metal2 rails
+afterwards, and these two tables were not run again.
 
 .. list-table:: On-resistance at tt
    :header-rows: 1

@@ -475,14 +475,14 @@ def test_extracted_resistance_less_its_wiring_is_the_sizing_channel(extracted_tt
     assert measured(extracted_tt, figure) - 1e3 * wiring == pytest.approx(1e3 * channel(kind, width), rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="extracted bridge at tt, make build of 2026-12-19: 481 mohm against 385 mohm "
-                   "from the sizing (+25%); the high side's wiring is 134 mohm against the 30 mohm allowance")
+@pytest.mark.xfail(strict=True, reason="extracted bridge at tt, make build of 2026-12-20: 491 mohm against 385 mohm "
+                   "from the sizing (+28%); the high side's wiring is 144 mohm against the 30 mohm allowance")
 def test_extracted_high_side_resistance_matches_the_sizing(extracted_tt):
     assert measured(extracted_tt, "ron_high_mohm") == pytest.approx(1e3 * sizing_point().high_side_resistance, rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="extracted bridge at tt, make build of 2026-12-19: 512 mohm against 317 mohm "
-                   "from the sizing (+61%); the low side's wiring is 236 mohm against the 30 mohm allowance")
+@pytest.mark.xfail(strict=True, reason="extracted bridge at tt, make build of 2026-12-20: 543 mohm against 317 mohm "
+                   "from the sizing (+71%); the low side's wiring is 267 mohm against the 30 mohm allowance")
 def test_extracted_low_side_resistance_matches_the_sizing(extracted_tt):
     assert measured(extracted_tt, "ron_low_mohm") == pytest.approx(1e3 * sizing_point().low_side_resistance, rel=0.10)
 
