@@ -54,10 +54,10 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - medium
      - Damped cap_cmim decap beside the direct part, and the binding device_stress row.
      - The bridge bench runs with the rail's 0.2 nH and 20 mohm and the planned decap, 50 pF direct
-       and 150 pF through 1 ohm, and VIN stays within 1.06 and 1.39 V at every corner (``make
-       bridge_bench``, the bridge note). Its stress figure, 1.65 to 1.79 V, comes from the low side's
-       body diode holding LX below ground, and stays open with the decap cell and the steady bench
-       (``buck_phase:spec:device_stress``).
+       and 150 pF through 1 ohm, and VIN stays within 1.04 and 1.40 V at every corner (``make
+       bridge_bench``, the bridge note). Its stress figure, 1.41 to 1.60 V since the common launch,
+       is held to 1.65 V at every corner by ``bridge_stress``; the converter's own row waits for the
+       decap cell and the steady bench (``buck_phase:spec:device_stress``).
    * - L1
      - Wake from a charged output or with a late clock pulls 0.6 to 0.8 A through the inductor.
      - high
