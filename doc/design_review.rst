@@ -33,8 +33,8 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Maximum duty of at least 0.95, reset one-shot of 0.5 ns or less, 9000 um high side.
      - The bridge sizing prints the latch duty at every corner and load and picks 6840 um with a
        margin of 0.060 at ss_hot and 100 mA with its 30 mohm wiring allowance
-       (``tests/test_bridge_sizing.py``). The bridge bench measures 134 and 236 mohm of wiring, which
-       leaves 0.050 at the drawn widths (``tests/test_bridge_bench.py``, the bridge note,
+       (``tests/test_bridge_sizing.py``). The bridge measured 134 and 236 mohm of wiring, which
+       left 0.050 at the drawn widths; since the switches' Metal2 rails it is 144 and 267 mohm (``tests/test_bridge_bench.py``, the bridge note,
        ``plugrid:sizing:bridge_wiring``). The steady bench's margin comes later
        (``buck_phase:spec:vout_low``).
    * - O3

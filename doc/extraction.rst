@@ -182,8 +182,8 @@ What the wiring tells
 ---------------------
 
 More than half of a standalone switch's on-resistance is wiring, because all of its current enters
-at one port label. The bridge feeds the switches from above, and their wiring there is 134 mohm
-(high side) and 236 mohm (low side) at tt, against a channel of 355 and 287 mohm. That is still
+at one port label. The bridge feeds the switches from above, and their wiring there is 144 mohm
+(high side) and 267 mohm (low side) at tt (``make build`` of 2026-12-20 04:54 UTC), against a channel of 355 and 287 mohm. That is still
 well over the 30 mohm per switch that the sizing allows; the bridge note says where it goes and what
 it costs in duty margin.
 

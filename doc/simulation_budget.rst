@@ -165,7 +165,7 @@ gives 0.8864 V and 48.7 mA. The open-loop deck holds the duty fixed, so the wiri
 standalone switches, 0.46 ohm in hs_switch and 0.43 ohm in ls_switch between their single port
 labels, lowers the output by about 15 mV. The note on the extracted netlists gives those
 resistances. In the bridge the switches are fed through TopMetal1 and TopMetal2, and their wiring
-falls to 134 and 236 mohm.
+fell to 134 and 236 mohm in that build, and is 144 and 267 mohm since the switches' Metal2 rails.
 
 The schematic's LX dips to -0.564 V, against -0.543 V on the unmerged netlist. Its single device
 with ``ng=342`` takes its drain and source areas from the kit model's formula and not from the

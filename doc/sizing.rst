@@ -160,9 +160,11 @@ The model sums the ripple's harmonics in the ladder's resistance, which levels o
 
 The bridge issue measured two of the four allowances on the extracted bridge (see the bridge note).
 
-- The dead time is 149 and 152 ps at tt, at most 185 ps at ss and at least 125 ps at ff.
-- The wiring is 134 mohm in the high side and 236 mohm in the low side, not 30 mohm. With those
-  values the sizing finds no pair of widths that passes the duty margin within the leakage budget,
+- The dead time was 149 and 152 ps at tt when this was written. Since the common launch it is 15 to
+  20 ps on the rising edge and 71 to 132 ps on the falling one (the bridge note), against the
+  sizing's 150 ps at tt, 200 ps at ss and 150 ps at ff on both.
+- The wiring was 134 mohm in the high side and 236 mohm in the low side, not 30 mohm, and is 144 and
+  267 mohm since the switches' Metal2 rails. With the earlier values the sizing finds no pair of widths that passes the duty margin within the leakage budget,
   and the drawn widths keep a margin of 0.050. ``signoff/pending`` lists this as
   ``plugrid:sizing:bridge_wiring``.
 
