@@ -782,43 +782,72 @@ tests as listed misses.
 Magic's full rc netlist
 -----------------------
 
-We ran the bench once at tt on Magic's rc netlist of the bridge, every finger its own device with
-its wiring resistors (``build/extracted_rc/bridge.spice`` of a build on 2026-12-19, copied aside,
-whose merged netlist gives the same figures as the last run above), with ``python -m plugrid.sim.bridge_bench --netlist ... --corners tt``. It took 11.6 minutes
-for the 40 ns switching deck alone, 17,380 s per simulated us, which is why sign-off runs the merged
-netlist.
+We ran the switching deck at tt and ss_cold on Magic's rc netlist of the bridge, every finger its own
+device with its wiring resistors, and on the merged netlist of the same build in both forms of its
+wiring on nets that no port feeds: reduced from the node that Magic names after the net, as before,
+and shared between the instances that tap the net, as now (see the note on extracted netlists).
+The decks are the bridge bench's, run from a scratch script with a longer time-out.
 
-.. list-table:: tt, merged netlist of the same build against Magic's rc netlist
+.. list-table:: First build of the common launch (single cuts at the foot's gate, rails on Metal1 alone,
+                a 6.75 um bar), 2026-12-20 04:11 UTC
    :header-rows: 1
 
    * - figure
-     - merged
      - rc
-   * - deadtime_rise_ps
-     - 149.3
-     - 165.7
-   * - deadtime_fall_ps
-     - 152.0
-     - 156.7
-   * - ron_high_mohm
-     - 481.0
-     - 488.1
-   * - ron_low_mohm
-     - 512.5
-     - 521.7
-   * - stress_v
-     - 1.698
-     - 1.674
-   * - powerdown_ua
-     - 0.174
-     - 0.174
+     - merged, from the named node
+     - merged, shared
+   * - deadtime_rise_ps at tt
+     - 60.2
+     - 74.0
+     - 55.2
+   * - deadtime_rise_ps at ss_cold
+     - 65.4
+     - 79.0
+     - 58.3
+   * - deadtime_fall_ps at tt
+     - 211.7
+     - 203.8
+     - 182.7
+   * - deadtime_fall_ps at ss_cold
+     - 210.9
+     - 230.8
+     - 201.5
 
-The on-resistances agree within 2%, as the switch benches found for the standalone switches. The
-rising dead time reads 16 ps (11%) longer on the rc netlist. The high side's gate net is a
-distributed line from the driver's drains to 342 gates, and the merged netlist reduces it to one
-resistor at each end of the net, a form that does not hold its timing exactly. The gate charge
-deck of that run still moved LX in the middle of the dead times, so its gate charge is not
-compared. ``signoff/pending`` keeps this as ``plugrid:check:merged_timing``.
+On that build the shared form read the rising dead time 5.0 and 7.1 ps short of the rc netlist, where
+the named-node form read it 13.8 and 13.6 ps long. The falling dead time came out 29 ps short at tt
+and 9 ps short at ss_cold in the shared form.
+
+.. list-table:: Signed-off build, 2026-12-20 04:54 UTC, merged netlist
+   :header-rows: 1
+
+   * - figure
+     - merged, from the named node
+     - merged, shared
+   * - deadtime_rise_ps at tt
+     - 39.3
+     - 16.6
+   * - deadtime_rise_ps at ss_cold
+     - 43.6
+     - 20.4
+   * - deadtime_fall_ps at tt
+     - 91.9
+     - 101.4
+   * - deadtime_fall_ps at ss_cold
+     - 131.6
+     - 124.0
+   * - rising stress at ss_cold, V
+     - 1.656
+     - 1.518
+
+The rc netlist of the signed-off build did not give its figures in this session. Two runs of the
+bench's full switching deck at tt and ss_cold passed their two-hour time-out, and two runs with
+the dead-time measures alone were still going after 80 minutes.
+
+The two forms differ by 23 ps on the rising edge of the signed-off build, and at ss_cold the
+named-node form puts the rising stress 6 mV over 1.65 V. The rising window is therefore not yet held
+on the rc netlist, and ``signoff/pending`` keeps ``plugrid:check:merged_timing`` open. The switches'
+Metal2 rails tripled the rc netlist to 50,940 resistors, and one 40 ns switching deck on it runs for
+more than an hour on one core.
 
 Cost
 ----
