@@ -93,6 +93,8 @@ def test_deck_runs_one_analysis_with_a_maximum_step_and_quits():
     for start in ("vsupply rail 0 1.2", "lrail ", "rrail ", "cdirect ", "cdamped ", "rdamped ", "vpwm ",
                   "iload lx 0 ", "vhs_in xdut.hs_in 0 ", "vls_in xdut.ls_in 0 ", "xdut vin 0 lx pwm en bridge"):
         assert sum(line.startswith(start) for line in lines) == 1, start
+    # The bench's own load and its current probe stay out; the sweep's load sits on LX itself.
+    assert not any(line.split()[:1] in (["vload"], ["iload"]) and "lx_load" in line for line in lines)
 
 
 def test_inputs_move_at_the_pwm_edges_and_the_skews():

@@ -191,16 +191,10 @@ def halves(edge_type, rising_skew, falling_skew):
             for k in falls]
 
 
-def bench_lines(netlist, libraries, vdd, label):
-    """The switching deck's lines up to its control block: rail model, decaps, PWM, EN and the bridge."""
-    deck = bridge_bench.switching_deck(netlist, libraries, vdd, label, {}).splitlines()
-    if ".control" not in deck:
-        raise WindowError("the bridge bench's switching deck has no control block")
-    lines = deck[1:deck.index(".control")]
-    for start in ("iload ", "xdut ", "vsupply "):
-        if sum(line.startswith(start) for line in lines) != 1:
-            raise WindowError("the bridge bench's switching deck has no single %r line" % start.strip())
-    return [line for line in lines if not line.startswith("iload ")]
+def bench_lines(netlist, libraries, vdd):
+    """The bridge bench's parts without its load: models, the bridge, the rail model and decaps, PWM and EN."""
+    return (bridge_bench.header("", libraries, netlist).splitlines()[1:] + bridge_bench.rail_lines(vdd, False)
+            + [bridge_bench.pwm_source(vdd), "ven en 0 %g" % vdd, "xdut vin 0 lx pwm en %s" % bridge_bench.CELL])
 
 
 def sweep_deck(netlist, libraries, vdd, label, pairs, load, edge_type, rising_skew, falling_skew):
@@ -210,7 +204,7 @@ def sweep_deck(netlist, libraries, vdd, label, pairs, load, edge_type, rising_sk
     hs, ls = input_points(vdd, stop, rising_skew, falling_skew)
     lines = ["* bridge window sweep at %s: %g V, %s, rising skew %g ps, falling skew %g ps"
              % (label, vdd, load.name, 1e12 * rising_skew, 1e12 * falling_skew)]
-    lines += bench_lines(netlist, libraries, vdd, label)
+    lines += bench_lines(netlist, libraries, vdd)
     lines += ["iload lx 0 %s" % bridge_bench.pwl(load.points(vdd, stop)),
               "vhs_in xdut.hs_in 0 %s" % bridge_bench.pwl(hs),
               "vls_in xdut.ls_in 0 %s" % bridge_bench.pwl(ls),
