@@ -88,7 +88,7 @@ Metal2 strap and Via1 along the whole spine. Further left run two TopMetal1 supp
 VSS, each fed by one source band of its switch, with a via stack as wide as the spine down to every
 Metal1 rail. The dead-time cell sits left of the spines; its HS output climbs on Metal3 to the
 high-side driver and its LS output runs on Metal2 to the low-side driver. The cell is 215 by 120 um,
-25,735 um2 (sign-off's area figure), inside the plan's 30,000 um2 for the bridge.
+25,735 um2 (sign-off's area figure), inside the 30,000 um2 that the area budget gives the bridge.
 
 The foot of the high-side driver sits right of its OUT strap, under the space that the driver's
 PMOS row leaves free, and the OUT strap joins the gate spine on Metal2 above it. A Metal3 bus over
@@ -854,7 +854,7 @@ Cost
 
 ``make bridge_bench`` times 400 ns of the switching deck at tt on the merged netlist, one thread,
 after the corner runs. The run of 2026-12-20 05:34 UTC gave 158.8 s per simulated us at the bench's
-10 ps maximum step and 67.7 s at the plan's budget step of 100 ps with trtol=1, while two runs of
+10 ps maximum step and 67.7 s at the budget step of 100 ps with trtol=1, while two runs of
 Magic's full rc netlist shared the machine. The bridge before the common launch gave 66.3 and 33.4 s
 on a quiet machine at 00:27 UTC, and 93.1 and 40.0 s at 00:02 UTC, so these figures carry a spread of
 some tens of percent from run to run and the load of the later run. The merged netlist grew by one
