@@ -10,6 +10,8 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
   --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize cells]'
 
 CELLS := hs_switch ls_switch driver_hs driver_ls deadtime bridge
+# Cells held on their schematics until they are laid out.
+SCHEMATIC_CELLS := pwm
 # The cells signed off on the project's extracted netlist (doc/extraction.rst).
 SWITCHES := hs_switch ls_switch
 MERGED := $(SWITCHES) bridge
@@ -20,12 +22,12 @@ SOURCES := $(shell find plugrid/prims plugrid/tech plugrid/sizing -name '*.py') 
 TEMPLATE_GDS := build/templates/sg13g2_templates.gds
 
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
-CELL_NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CELL_NETLISTS := $(CELLS:%=build/netlists/%.spice) $(SCHEMATIC_CELLS:%=build/netlists/%.spice)
 CELL_MAGIC := $(MERGED:%=build/extracted/%.spice) $(MERGED:%=build/extracted_rc/%.spice)
 CELL_EXTRACTED := $(MERGED:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
-.PHONY: all templates build buck_phase test budget bridge_bench window_sweep devices inductor sizing clean
+.PHONY: all templates build buck_phase test budget bridge_bench window_sweep pwm_cost pwm_check devices inductor sizing clean
 
 all: build
 
@@ -65,7 +67,7 @@ build/merged/%.spice: build/extracted/%.spice build/extracted_rc/%.spice plugrid
 	$(PYTHON) -m plugrid.sim.extracted build/extracted/$*.spice --rc build/extracted_rc/$*.spice -o $@
 
 # The bridge's netlist holds the subcircuits of every cell it places.
-build/netlists/bridge.spice: $(wildcard cells/*/*.sch cells/*/*.sym)
+build/netlists/bridge.spice: $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/*.sch cells/$(cell)/*.sym))
 
 .SECONDEXPANSION:
 build/netlists/%.spice: cells/$$*/$$*.sch
@@ -121,3 +123,23 @@ sizing: $(INSTALLED)
 
 clean:
 	rm -rf build $(VENV)
+
+# The PWM modulator's device count, and its cost in front of the extracted bridge at the budget step.
+pwm_cost: build
+	$(PYTHON) -m plugrid.sim.pwm_cost --bridge build/merged/bridge.spice --pwm build/netlists/pwm.spice \
+	  --folder build/pwm_cost --report build/pwm_cost/report.txt
+
+# The second computations of the PWM modulator at tt: the gain against the drawn capacitors, the duty
+# against the ramp's valley and peak, and the comparator delay against a run at a 10 ps maximum step.
+PWM_CHECK := build/pwm_check
+pwm_check: build
+	signoff sim signoff/buck_phase.toml pwm_transfer pwm_delay --corner tt --schematic --out $(PWM_CHECK)/sim
+	mkdir -p $(PWM_CHECK)/fine
+	cp benches/.spiceinit $(PWM_CHECK)/fine/.spiceinit
+	cp $(PWM_CHECK)/sim/spec/pwm_delay/tt/cells.spice $(PWM_CHECK)/fine/cells.spice
+	sed 's/^tran 10p 1.25u 0 100p uic$$/tran 10p 1.25u 0 10p uic/' $(PWM_CHECK)/sim/spec/pwm_delay/tt/run.sp > $(PWM_CHECK)/fine/run.sp
+	grep -q '^tran 10p 1.25u 0 10p uic$$' $(PWM_CHECK)/fine/run.sp
+	cd $(PWM_CHECK)/fine && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m plugrid.sim.pwm_check --netlist build/netlists/pwm.spice \
+	  --transfer $(PWM_CHECK)/sim/spec/pwm_transfer/tt/run.log --delay $(PWM_CHECK)/sim/spec/pwm_delay/tt/run.log \
+	  --fine-delay $(PWM_CHECK)/fine/run.log --report $(PWM_CHECK)/report.txt

@@ -181,3 +181,20 @@ maximum step and 33.4 s at the budget's 100 ps step with trtol=1; an earlier run
 40.0 s. The whole converter must run at 70 s/us on 2 cores, so the bridge alone takes about half
 of that ceiling at the budget step.
 ``plugrid:budget:top_cost`` stays open until the top is measured.
+
+The PWM modulator
+-----------------
+
+The cell ``pwm`` holds 79 kit devices in its schematic netlist: 35 sg13_lv_nmos, 35 sg13_lv_pmos,
+5 cap_cmim and 4 rppd. The target of "plugrid architecture" (Simulation budget) is at most 120
+merged instances for the whole controller,
+so the error amp, the compensation network, the level-up dividers, the soft-start and the bias cell
+share the 41 left.
+
+``make pwm_cost`` times 400 ns of the bridge's switching deck at tt on its merged netlist at the
+budget step, first with the bench's PWM source and then with the PWM modulator's schematic netlist
+driving PWM from a 100 MHz clock and a fixed VC. Its run of 2026-12-20 gave 59.7 s/us for the bridge
+alone and 55.1 s/us with the modulator in front. Eight simulations of the pwm benches shared the
+machine during that run, so the two figures only show that the modulator adds little next to the
+bridge, and neither is a quiet-machine figure. The modulator's logic events fall at the clock edge
+and at the comparator trip.

@@ -41,6 +41,8 @@ specification not built yet.
 | `make build` | GDS, schematic netlists and the project's extracted netlists of every cell, and the example switch; it may run `signoff extract`, never `signoff run` |
 | `make budget` | times one transient of each netlist of the switch pair on one core, and compares the merged switches with Magic's netlists |
 | `make bridge_bench` | runs the bridge benches on the extracted bridge at the five corners and the skewed sf and fs corners, and times 400 ns of switching on one core |
+| `make pwm_cost` | counts the PWM modulator's devices and times 400 ns of switching of the extracted bridge with and without the modulator in front, on one core |
+| `make pwm_check` | compares the PWM modulator's gain, duty and comparator delay at tt with a hand calculation and a 10 ps step run |
 | `make window_sweep` | feeds the extracted bridge's driver inputs apart and sweeps each dead time at the five corners and at sf and fs, for the window between overlap and the 1.65 V stress point |
 | `plugrid prim switch --dev sg13_lv_nmos --wtotal 4000 --fingers 200 --straps M3,M4 -o build/sw.gds` | one switch to GDS and SPICE |
 | `plugrid prim driver --stages 6 --taper 3.196 --first 2 -o build/driver.gds` | one tapered inverter chain to GDS and SPICE |
@@ -50,6 +52,7 @@ specification not built yet.
 | `make devices` | remakes the committed device table `plugrid/sizing/device_table.csv` with ngspice at the five corners |
 | `make inductor` | remakes the committed inductor ladder `models/inductor_20n.spice` |
 
-The notes in `doc/` describe the primitives, the dead-time cell's layout, the bridge and its
-figures, the power-path check, the extracted netlists, the measured simulation cost, the sizing and
+The benches of the PWM modulator are ngspice decks in `benches/`, with the kit's `.spiceinit` beside
+them. The notes in `doc/` describe the primitives, the dead-time cell's layout, the bridge and its
+figures, the PWM modulator, the power-path check, the extracted netlists, the measured simulation cost, the sizing and
 the design review.
