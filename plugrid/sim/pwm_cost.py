@@ -74,9 +74,7 @@ def cost(bridge_netlist, pwm_netlist, folder):
     found = {}
     for name, text in (("bridge", alone), ("bridge_and_pwm", together)):
         output, seconds = ngspice.run(text, Path(folder) / name)
-        if output.count("Doing analysis") != 1 and (Path(folder) / name / "ngspice.log").read_text().count(
-                "Doing analysis") != 1:
-            raise CostError("the %s run did not show one analysis" % name)
+        bridge_bench.one_analysis(output, "the %s cost run" % name)
         found[name] = seconds / (bridge_bench.COST_STOP * 1e6)
     return found
 
