@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 CELLS := hs_switch ls_switch driver_hs driver_ls deadtime bridge
 # Cells held on their schematics until they are laid out.
-SCHEMATIC_CELLS := pwm
+SCHEMATIC_CELLS := pwm erramp compnet levelup
 # The cells signed off on the project's extracted netlist (doc/extraction.rst).
 SWITCHES := hs_switch ls_switch
 MERGED := $(SWITCHES) bridge
@@ -27,7 +27,7 @@ CELL_MAGIC := $(MERGED:%=build/extracted/%.spice) $(MERGED:%=build/extracted_rc/
 CELL_EXTRACTED := $(MERGED:%=build/merged/%.spice)
 EXAMPLE_FILES := build/prims/$(EXAMPLE).gds build/prims/$(EXAMPLE).spice
 
-.PHONY: all templates build buck_phase test budget bridge_bench window_sweep pwm_cost pwm_check devices inductor sizing clean
+.PHONY: all templates build buck_phase test budget bridge_bench window_sweep converter_start converter_cost converter_stress pwm_cost pwm_check devices inductor sizing clean
 
 all: build
 
@@ -109,6 +109,18 @@ bridge_bench: build
 window_sweep: build
 	$(PYTHON) -m plugrid.sim.window_sweep --netlist build/merged/bridge.spice --report build/window_sweep/report.txt
 
+# The converter benches' start table, from 2 us settled runs of the closed loop at the five corners
+# and three loads, and the bridge's stress pairs in their decks. Both are committed; these remake them.
+converter_start: build
+	$(PYTHON) -m plugrid.sim.converter start --table benches/converter_start.inc --folder build/converter_start --jobs 8
+
+converter_cost: build
+	$(PYTHON) -m plugrid.sim.converter cost --table benches/converter_start.inc --folder build/converter_cost \
+	  --report build/converter_cost/report.txt
+
+converter_stress: build
+	$(PYTHON) -m plugrid.sim.converter stress --bridge build/merged/bridge.spice benches/steady.sp benches/load_step.sp
+
 # SIZING
 # The device table, the inductor ladder and the sizing report are committed; these remake them.
 devices: $(INSTALLED)
@@ -143,3 +155,57 @@ pwm_check: build
 	$(PYTHON) -m plugrid.sim.pwm_check --netlist build/netlists/pwm.spice \
 	  --transfer $(PWM_CHECK)/sim/spec/pwm_transfer/tt/run.log --delay $(PWM_CHECK)/sim/spec/pwm_delay/tt/run.log \
 	  --fine-delay $(PWM_CHECK)/fine/run.log --report $(PWM_CHECK)/report.txt
+
+# The second computations of the error amp at tt: the DC gain and GBW against the sizing's hand figures
+# for the drawn devices, and the sigma of 40 offset samples against the plan's probe of the pair alone.
+.PHONY: erramp_check
+ERRAMP_CHECK := build/erramp_check
+erramp_check: build/netlists/erramp.spice build/netlists/compnet.spice $(INSTALLED)
+	signoff sim signoff/buck_phase.toml erramp_ac --corner tt --schematic --samples 0 -j 1 --out $(ERRAMP_CHECK)/ac
+	signoff sim signoff/buck_phase.toml erramp_dc --corner tt --schematic --samples 40 -j 4 --out $(ERRAMP_CHECK)/mismatch
+	$(PYTHON) -m plugrid.sim.erramp_check --ac $(ERRAMP_CHECK)/ac/spec/erramp_ac/tt/run.log \
+	  --offset $(ERRAMP_CHECK)/mismatch/spec/erramp_dc/tt_sample_*/run.log --report $(ERRAMP_CHECK)/report.txt
+
+# The second computations of the converter benches at tt: steady at 60 mA and load_step against copies of
+# their run.sp at a 10 ps maximum step, run with plain ngspice on one thread; droop and recovery against
+# the loop model with the drawn Type III network and the measured error amp; the efficiency against the
+# sizing's loss table. The fine copies read a copy of the start table, and the check stops if the table
+# changed while the benches ran.
+.PHONY: converter_check
+CONVERTER_CHECK := build/converter_check
+CONVERTER_STEADY := $(CONVERTER_CHECK)/steady/spec/steady/tt_iload_60m
+CONVERTER_STEP := $(CONVERTER_CHECK)/load_step/spec/load_step/tt
+CONVERTER_FINE := s/^tran 10p \([^ ]*\) 0 100p$$/tran 10p \1 0 10p/
+CONVERTER_TABLE := s|^\.include ".*/benches/converter_start\.inc"$$|.include "$(abspath $(CONVERTER_CHECK))/converter_start.inc"|
+converter_check: build/merged/bridge.spice $(SCHEMATIC_CELLS:%=build/netlists/%.spice) $(INSTALLED)
+	rm -rf $(CONVERTER_CHECK)
+	mkdir -p $(CONVERTER_CHECK)/fine_steady $(CONVERTER_CHECK)/fine_load_step
+	cp benches/converter_start.inc $(CONVERTER_CHECK)/converter_start.inc
+	signoff sim signoff/buck_phase.toml steady --corner tt --at iload=60m --samples 0 -j 1 --out $(CONVERTER_CHECK)/steady
+	signoff sim signoff/buck_phase.toml load_step --corner tt --samples 0 -j 1 --out $(CONVERTER_CHECK)/load_step
+	signoff sim signoff/buck_phase.toml erramp_ac --corner tt --schematic --samples 0 -j 1 --out $(CONVERTER_CHECK)/erramp_ac
+	cmp benches/converter_start.inc $(CONVERTER_CHECK)/converter_start.inc
+	for run in $(CONVERTER_STEADY):fine_steady $(CONVERTER_STEP):fine_load_step; do \
+	  from=$${run%%:*}; to=$(CONVERTER_CHECK)/$${run##*:}; \
+	  { cat benches/.spiceinit; echo 'set num_threads=1'; echo 'set norefvalue'; } > $$to/.spiceinit; \
+	  cp $$from/cells.spice $$to/cells.spice; \
+	  sed -e '$(CONVERTER_FINE)' -e '$(CONVERTER_TABLE)' $$from/run.sp > $$to/run.sp; \
+	  test "$$(grep -c '^tran ' $$to/run.sp)" = 1 && grep -q '^tran 10p [^ ]* 0 10p$$' $$to/run.sp && \
+	  grep -q '^\.include "$(abspath $(CONVERTER_CHECK))/converter_start\.inc"$$' $$to/run.sp || exit 1; \
+	done
+	(cd $(CONVERTER_CHECK)/fine_steady && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1) & steady=$$!; \
+	(cd $(CONVERTER_CHECK)/fine_load_step && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1); step=$$?; \
+	wait $$steady && test $$step = 0
+	$(PYTHON) -m plugrid.sim.converter_check --steady $(CONVERTER_STEADY)/run.log \
+	  --fine-steady $(CONVERTER_CHECK)/fine_steady/run.log --load-step $(CONVERTER_STEP)/run.log \
+	  --fine-load-step $(CONVERTER_CHECK)/fine_load_step/run.log \
+	  --erramp-ac $(CONVERTER_CHECK)/erramp_ac/spec/erramp_ac/tt/run.log --compnet build/netlists/compnet.spice \
+	  --probe $(CONVERTER_CHECK)/network --report $(CONVERTER_CHECK)/report.txt
+
+# The long settled run that tests/test_converter_start.py holds the start table's tt, 60 mA entry to: the
+# steady deck's circuit for 3 us from a rough start, its state at the last clock edge. It takes several
+# minutes on one core, so its result is kept in tests/cases.
+.PHONY: converter_settled
+converter_settled: build/merged/bridge.spice $(SCHEMATIC_CELLS:%=build/netlists/%.spice) $(INSTALLED)
+	$(PYTHON) -m plugrid.sim.converter_settled --corner tt --load 0.06 --folder build/converter_settled \
+	  --out tests/cases/converter_settled_tt_60ma.txt

@@ -25,8 +25,11 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Ramp amplitude as a ratio of VDDA set by matched elements, per-corner initial conditions on
        every state node, 1 us of settling before the step.
      - The sizing takes the ramp as half of VDDA, so VIN over the ramp is 2 at every corner
-       (``tests/test_sizing_report.py``). The pwm cell and the load_step bench, whose drift figure
-       flags an unsettled start, come later (``buck_phase:spec:droop``).
+       (``tests/test_sizing_report.py``), and the pwm cell's gain holds within 5% of its tt value
+       (``pwm_gain``). The converter benches start every state node from a settled table of their
+       corner and load and print the drift (``tests/test_converter.py``,
+       ``tests/test_converter_start.py``). The droop reads 18.5 to 21.6 mV at every corner, and
+       load_step settles 0.5 us before its step (the converter note).
    * - O2
      - Steady duty at ss and 100 mA of 0.88 to 0.89 against a maximum of 0.90.
      - medium
@@ -35,15 +38,16 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
        margin of 0.060 at ss_hot and 100 mA with its 30 mohm wiring allowance
        (``tests/test_bridge_sizing.py``). The bridge measured 134 and 236 mohm of wiring, which
        left 0.050 at the drawn widths; since the switches' Metal2 rails it is 144 and 267 mohm (``tests/test_bridge_bench.py``, the bridge note,
-       ``plugrid:sizing:bridge_wiring``). The steady bench's margin comes later
-       (``buck_phase:spec:vout_low``).
+       ``plugrid:sizing:bridge_wiring``). The steady bench prints the latch duty and its margin,
+       0.071 at ss_hot and 100 mA, and the modulator's largest duty is 1 (``pwm_max_duty``).
    * - O3
      - Error-amp GBW falls to 76 to 78 MHz at the ss corners.
      - medium
      - Size for the wcs corner, 110 MHz nominal, Cc near 1.0 pF, gm2 near 3 mS.
      - The error-amp sizing sets Cc to 1.119 pF for 110 MHz at tt and refuses a GBW under 80 MHz at
-       any corner. It gives 90.3 MHz at ss_hot (``tests/test_erramp_sizing.py``). The erramp cell
-       and its erramp_ac bench come later (``plugrid:stretch:erramp_gbw``).
+       any corner. It gives 90.3 MHz at ss_hot (``tests/test_erramp_sizing.py``). The drawn erramp
+       reads 92.5 to 148 MHz on erramp_ac with Cc of 0.80 pF and a nulling resistor
+       (``erramp_gbw``, the error amp note).
    * - O4
      - Error-amp wake cannot meet 200 ns while the bias needs 200 ns to start.
      - medium
@@ -56,8 +60,9 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - The bridge bench runs with the rail's 0.2 nH and 20 mohm and the planned decap, 50 pF direct
        and 150 pF through 1 ohm, and VIN stays within 1.04 and 1.40 V at every corner (``make
        bridge_bench``, the bridge note). Its stress figure, 1.41 to 1.60 V since the common launch,
-       is held to 1.65 V at every corner by ``bridge_stress``; the converter's own row waits for the
-       decap cell and the steady bench (``buck_phase:spec:device_stress``).
+       is held to 1.65 V at every corner by ``bridge_stress``. The converter's row on the steady
+       bench, with the decap as bench capacitors, misses at ss_cold and ss_hot (1.754 and 1.672 V)
+       on the falling edge (``buck_phase:spec:device_stress/schematic``).
    * - L1
      - Wake from a charged output or with a late clock pulls 0.6 to 0.8 A through the inductor.
      - high
@@ -104,20 +109,24 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - load_step steps inside its own settling time.
      - medium
      - As O1, with a proven settle before the step.
-     - load_step bench (``buck_phase:spec:recovery``).
+     - load_step settles 0.5 us before its step, and its drift over the 100 ns before the step is
+       at most 0.16 mV at every corner (``recovery``, the converter note).
    * - B4
      - The shoot-through fault fails row 2 only at the fast corners.
      - medium
      - Efficiency under the fault printed and tracked at every corner, the bridge never weakened.
      - The deadtime cell exists and its dead time is measured at every corner (``make bridge_bench``).
-       The overlap fault needs the converter's steady bench (``plugrid:fault:deadtime_overlap``).
+       On the converter's steady bench the overlap fault costs 11 to 13 points and leaves 72.2 to
+       78.3%, above 65% at every corner (fault ``deadtime_overlap_efficiency``, open in
+       ``buck_phase:faults:deadtime_overlap_efficiency``, the converter note).
    * - B5
      - Four times the emitters on one ABBA unit moves VOUT by only 28 mV at -40 C.
      - medium
      - The fault gives every unit of one side four times its emitters.
      - The error-amp sizing prints the fault's shift of VOUT, 42 to 64 mV
-       (``tests/test_erramp_sizing.py``). The erramp cell and its fault come later
-       (``plugrid:fault:npn_emitters``).
+       (``tests/test_erramp_sizing.py``). The drawn erramp has eight Nx 1 units a side, and the
+       patch gives all eight INN units Nx 4, which moves VOUT by 42 to 68 mV (fault
+       ``npn_emitters`` on ``vout_low/schematic``).
    * - R2.1
      - Every bench starts the PTAT core from initial conditions, so a start-up circuit too weak at
        ss_cold or on a slow rail would pass every row and never start on silicon.
@@ -148,9 +157,11 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - high
      - Drift limit 0.2 mV, efficiency corrected for the stored energy, mismatch samples settled
        0.5 us, fine-step check extended to input power.
-     - The fine-step run of ``make budget`` gives the input power error of the switch pair. The drift
-       figure and the corrected efficiency belong to the steady bench (``buck_phase:spec:efficiency``,
-       ``buck_phase:spec:vout_low_mc``).
+     - The steady bench prints the drift (at most 0.084 mV on the nominal runs) and the efficiency
+       with the stored energy taken out (``tests/test_converter_efficiency.py``), and settles
+       0.5 us for every run. ``make converter_check`` compares each converter bench with its own
+       10 ps run, input power included (``tests/test_converter_check.py``). The mismatch samples
+       still drift up to 0.87 mV (``plugrid:bench:steady_mc_settling``).
    * - R3.3
      - Eight units a side at 2.5 uA leave a VCE of 0.12 to 0.14 V at ss_hot with 0.50 V collectors,
        which caps the first stage's gain at 39 to 44 dB.
@@ -158,8 +169,10 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Nx 1 units, collectors at 0.60 V or more at ss_hot (load VSG at most 0.54 V at 1.14 V), node
        table redone at 2.5 uA a unit.
      - The error-amp sizing refuses a VCE under 0.25 V at any corner and keeps 24 mV above it at
-       ss_hot (``tests/test_erramp_sizing.py``). The erramp cell and its erramp_ac bench come later
-       (``plugrid:stretch:erramp_gain``).
+       ss_hot (``tests/test_erramp_sizing.py``). The drawn erramp holds both collectors at 0.605 V or
+       more and the load's VSG at 0.511 V or less at every corner (``erramp_collector_a``,
+       ``erramp_collector_b``, ``erramp_load_vsg``), and its gain is 73.0 to 76.3 dB
+       (``erramp_gain``).
 
    * - R4.1
      - Released under load, the bridge finishes the inductor current in a body diode: 1.72 to 1.85 V

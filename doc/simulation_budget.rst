@@ -198,3 +198,47 @@ alone and 55.1 s/us with the modulator in front. Eight simulations of the pwm be
 machine during that run, so the two figures only show that the modulator adds little next to the
 bridge, and neither is a quiet-machine figure. The modulator's logic events fall at the clock edge
 and at the comparator trip.
+
+The closed loop
+---------------
+
+The converter benches run the bridge's merged extracted netlist with the controller's schematics:
+517 elements in all.
+
+.. list-table:: Elements of the closed loop (``make converter_cost`` of 2026-12-20)
+   :header-rows: 1
+
+   * - cell
+     - elements
+     - of which
+   * - bridge
+     - 387
+     - 26 sg13_lv_nmos, 24 sg13_lv_pmos, 1 rppd, 194 resistors and 142 capacitors of the wiring
+   * - pwm
+     - 79
+     - 35 sg13_lv_nmos, 35 sg13_lv_pmos, 4 rppd, 5 cap_cmim
+   * - erramp
+     - 29
+     - 6 sg13_lv_nmos, 5 sg13_lv_pmos, 16 npn13G2, 1 rppd, 1 cap_cmim
+   * - compnet
+     - 11
+     - 8 rppd, 3 cap_cmim
+   * - levelup
+     - 11
+     - 1 sg13_lv_nmos, 3 sg13_lv_pmos, 6 rppd, 1 cap_cmim
+
+The controller so far holds 130 instances, more than the 120 merged instances that the plan set as
+its target for the whole controller, and the soft-start and bias cells are still to come.
+
+``make converter_cost`` runs the steady deck's circuit at tt and 60 mA from the start table for
+300 ns at the deck's own step (100 ps maximum, trtol=1) on one thread. Its run of 2026-12-20 at
+14:24 UTC, with two other simulations on the machine, took 10,401 time points and gave
+**217.6 s/us**, the operating point and ngspice's start included. That is about 6.3 ms a time point,
+against about 1.5 ms for the bridge alone in the plan's measurement, so the controller's PSP and
+VBIC devices make each point about four times as costly.
+
+The converter therefore runs **above the 2-core ceiling of 70 s/us** by a factor of three, and just
+under the 8-core ceiling of 275 s/us. CI closes on 8 cores only. The converter rows alone (15
+steady runs of 0.6 us, 5 load steps of 1.6 us and 40 mismatch samples of 0.6 us, about 41 us)
+take about 8,900 core-seconds at this cost, more than the 6,000 that the plan leaves for all
+simulation on 2 cores, before the faults, the wake runs and the other cells' benches.

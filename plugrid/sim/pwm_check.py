@@ -1,9 +1,7 @@
 """Hand checks of the PWM modulator's gain, duty and comparator delay against its bench runs."""
-import argparse
 import sys
-from pathlib import Path
 
-from plugrid.sim import extracted, ngspice, report
+from plugrid.sim import extracted, report
 
 PROG = "python -m plugrid.sim.pwm_check"
 # cmim_core at cap_typ: CJ = cap_carea in F/um2, CJSW in F/um
@@ -16,8 +14,7 @@ DIVIDER = ("XRD1", "XRD2", "XRD3")
 REFERENCE = "vr"
 
 
-class CheckError(ValueError):
-    """An input the check cannot read, or a comparison past its tolerance."""
+CheckError = report.CheckError
 
 
 # NETLIST
@@ -92,12 +89,7 @@ def hand_gain(netlist_text):
 
 
 # RUNS
-def run_figure(text, name, where):
-    """The one value printed under name, else CheckError."""
-    try:
-        return ngspice.figure(text, name, where)
-    except ngspice.SimulationError as error:
-        raise CheckError(str(error)) from None
+run_figure = report.run_figure
 
 
 def compare_gain(run_text, netlist_text, tolerance=0.05):
@@ -146,11 +138,6 @@ def compare_delay(coarse_text, fine_text, tolerance_ns=0.05):
 
 
 # COMMAND
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, "%s: %s\n" % (self.prog, message))
-
-
 def comparison_lines(texts):
     """One line per comparison, and whether all passed."""
     # Name, comparison, line and error scale
@@ -160,41 +147,24 @@ def comparison_lines(texts):
                "duty_half %.4g, from the ramp %.4g, error %+.2f %%", 100),
               ("delay", lambda: compare_delay(texts["delay"], texts["fine_delay"]),
                "comparator delay %.4g ns at 100 ps, %.4g ns at 10 ps, difference %+.3f ns", 1)]
-    lines, passed = [], True
-    for name, compare, text, scale in checks:
-        try:
-            first, second, error = compare()
-        except CheckError as failure:
-            lines.append("%-6s FAIL  %s" % (name, failure))
-            passed = False
-            continue
-        lines.append("%-6s pass  %s" % (name, text % (first, second, scale * error)))
-    return lines, passed
+    return report.comparisons([(name, compare, lambda first, second, error, text=text, scale=scale:
+                                text % (first, second, scale * error)) for name, compare, text, scale in checks])
 
 
 def main(argv=None):
-    parser = Parser(prog=PROG, description=__doc__.splitlines()[0], allow_abbrev=False)
+    parser = report.Parser(prog=PROG, description=__doc__.splitlines()[0], allow_abbrev=False)
     parser.add_argument("--netlist", required=True, help="the pwm schematic netlist")
     parser.add_argument("--transfer", required=True, help="output of a pwm_transfer run")
     parser.add_argument("--delay", required=True, help="output of a pwm_delay run at 100 ps steps")
     parser.add_argument("--fine-delay", required=True, help="output of a pwm_delay run at 10 ps steps")
     parser.add_argument("--report", required=True, help="report file to write")
     args = parser.parse_args(argv)
-    texts = {}
-    for key in ("netlist", "transfer", "delay", "fine_delay"):
-        try:
-            texts[key] = Path(getattr(args, key)).read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            sys.stderr.write("%s: cannot read %s: %s\n" % (PROG, getattr(args, key), error))
-            return 2
-    lines, passed = comparison_lines(texts)
-    try:
-        report.write(lines, args.report)
-    except OSError as error:
-        sys.stderr.write("%s: cannot write %s: %s\n" % (PROG, args.report, error))
+    texts = report.read_inputs(PROG, [(key, getattr(args, key)) for key in ("netlist", "transfer", "delay",
+                                                                           "fine_delay")])
+    if texts is None:
         return 2
-    return 0 if passed else 1
-
+    lines, passed = comparison_lines(texts)
+    return report.conclude(PROG, lines, passed, args.report)
 
 if __name__ == "__main__":
     sys.exit(main())
