@@ -123,7 +123,7 @@ of "plugrid architecture", section Benches.
      - run
      - figures
    * - steady
-     - 0.5 us of settling, then ten periods from a clock edge
+     - 0.4 us of settling, then ten periods from a clock edge
      - vout_min_v, vout_max_v, ripple_mv, efficiency_pct, stored_energy_nj, stress_max_v,
        latch_duty, duty_margin (0.95 less the latch duty), drift_mv
    * - load_step
@@ -174,16 +174,19 @@ The table's start is not perfect either. At ff_cold and 20 mA the servo's gate a
 over the first period against 0.6604 V once settled (a probe of the load_step deck with the
 waveforms written out), because the servo's OTA was held at one instant of its switched-capacitor
 cycle. The output then wandered by up to 3.6 mV and the 100 ns before a step at 0.2 us drifted by
--2.64 mV. Both benches therefore settle 0.5 us, where every drift of the runs below is at most
-0.16 mV, and a mismatch sample, which starts from the nominal table, gets the same three time
-constants of the closed loop's slow pole.
+-2.64 mV. load_step therefore settles 0.5 us before its step and steady 0.4 us, where every drift
+of the nominal runs below is at most 0.16 mV. A mismatch sample starts from the nominal table and
+needs longer, which the section Mismatch takes up.
 
 Figures
 -------
 
-The figures below are from ``signoff run signoff/buck_phase.toml --only spec`` of 2026-12-20,
-started at 13:45 UTC, on the bridge's merged extracted netlist and the controller's schematics. The
-rows are judged on their schematic items.
+The steady figures are from ``signoff sim signoff/buck_phase.toml steady --corner C --at iload=I
+--samples 0`` of 2026-12-20 between 15:38 and 15:43 UTC, one run per corner and load with the
+deck's 0.4 us of settling. The load_step figures are from ``signoff run signoff/buck_phase.toml
+--only spec`` of the same day, started at 13:45 UTC, whose deck has not changed since. Both use the
+bridge's merged extracted netlist and the controller's schematics, and the rows are judged on their
+schematic items. ``.ci/run`` repeats every row.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -195,23 +198,23 @@ rows are judged on their schematic items.
      - verdict
    * - vout_low
      - at least 0.8775 V
-     - 0.8992 V
-     - ff_cold, 20 mA
+     - 0.8991 V
+     - ff_hot, 20 mA
      - met
    * - vout_high
      - at most 0.9225 V
      - 0.9012 V
-     - ff_hot, 60 mA
+     - ff_hot, 100 mA
      - met
    * - efficiency
      - at least 65%
-     - 84.69%
+     - 84.68%
      - ff_hot, 60 mA
      - met
    * - ripple
      - at most 10 mV
-     - 1.80 mV
-     - ff_cold, 100 mA
+     - 1.88 mV
+     - ff_hot, 100 mA
      - met
    * - device_stress
      - at most 1.65 V
@@ -230,12 +233,12 @@ rows are judged on their schematic items.
      - met
    * - vout_low_mc
      - at least 0.8775 V
-     - 0.8946 V
+     - 0.8935 V
      - tt, 60 mA, sample 33 of 40
      - met
    * - vout_high_mc
      - at most 0.9225 V
-     - 0.9043 V
+     - 0.9064 V
      - tt, 60 mA, sample 29 of 40
      - met
 
@@ -249,32 +252,32 @@ rows are judged on their schematic items.
      - ff_cold
      - ff_hot
    * - lowest output, V
-     - 0.8994
-     - 0.8995
-     - 0.8994
-     - 0.8992
      - 0.8993
+     - 0.8995
+     - 0.8995
+     - 0.8992
+     - 0.8991
    * - highest output, V
-     - 0.9011
-     - 0.9009
-     - 0.9009
+     - 0.9010
+     - 0.9010
+     - 0.9010
      - 0.9012
      - 0.9012
    * - ripple, mV
-     - 1.73
-     - 1.43
-     - 1.44
-     - 1.92
-     - 1.94
+     - 1.75
+     - 1.48
+     - 1.50
+     - 1.99
+     - 2.06
    * - efficiency, %
-     - 74.00
-     - 77.67
-     - 77.02
-     - 70.66
-     - 69.58
+     - 73.99
+     - 77.68
+     - 77.03
+     - 70.65
+     - 69.57
    * - stress, V
      - 1.375
-     - 1.303
+     - 1.304
      - 1.292
      - 1.457
      - 1.427
@@ -291,11 +294,11 @@ rows are judged on their schematic items.
      - 0.226
      - 0.226
    * - drift, mV
-     - 0.051
-     - 0.004
-     - -0.032
-     - -0.017
-     - 0.036
+     - 0.071
+     - -0.059
+     - -0.100
+     - 0.091
+     - 0.157
 
 .. list-table:: steady at 60 mA
    :header-rows: 1
@@ -308,32 +311,32 @@ rows are judged on their schematic items.
      - ff_hot
    * - lowest output, V
      - 0.8995
-     - 0.8995
+     - 0.8994
      - 0.8994
      - 0.8993
-     - 0.8993
+     - 0.8992
    * - highest output, V
      - 0.9011
-     - 0.9008
+     - 0.9007
      - 0.9008
      - 0.9011
      - 0.9012
    * - ripple, mV
-     - 1.60
-     - 1.38
+     - 1.59
      - 1.33
-     - 1.88
-     - 1.88
+     - 1.36
+     - 1.84
+     - 1.99
    * - efficiency, %
      - 86.19
-     - 86.96
-     - 86.71
+     - 86.97
+     - 86.70
      - 85.30
-     - 84.69
+     - 84.68
    * - stress, V
      - 1.395
-     - 1.475
-     - 1.413
+     - 1.473
+     - 1.414
      - 1.478
      - 1.449
    * - latch duty
@@ -349,11 +352,11 @@ rows are judged on their schematic items.
      - 0.205
      - 0.204
    * - drift, mV
-     - 0.003
-     - 0.084
-     - 0.009
-     - 0.023
-     - 0.043
+     - 0.006
+     - 0.037
+     - 0.077
+     - -0.000
+     - 0.142
 
 .. list-table:: steady at 100 mA
    :header-rows: 1
@@ -365,33 +368,33 @@ rows are judged on their schematic items.
      - ff_cold
      - ff_hot
    * - lowest output, V
-     - 0.8995
+     - 0.8994
      - 0.8995
      - 0.8996
-     - 0.8993
      - 0.8994
+     - 0.8993
    * - highest output, V
      - 0.9010
      - 0.9007
-     - 0.9007
-     - 0.9011
+     - 0.9008
+     - 0.9012
      - 0.9012
    * - ripple, mV
-     - 1.50
-     - 1.17
-     - 1.13
-     - 1.80
-     - 1.77
+     - 1.56
+     - 1.21
+     - 1.18
+     - 1.81
+     - 1.88
    * - efficiency, %
-     - 87.00
-     - 86.78
-     - 86.44
-     - 87.19
-     - 86.67
+     - 86.99
+     - 86.77
+     - 86.46
+     - 87.18
+     - 86.65
    * - stress, V
-     - 1.474
+     - 1.475
      - 1.754
-     - 1.672
+     - 1.670
      - 1.501
      - 1.486
    * - latch duty
@@ -407,11 +410,12 @@ rows are judged on their schematic items.
      - 0.184
      - 0.182
    * - drift, mV
-     - 0.018
-     - 0.008
-     - 0.002
-     - -0.026
-     - 0.000
+     - 0.080
+     - 0.062
+     - -0.064
+     - -0.011
+     - 0.104
+
 
 .. list-table:: load_step, 20 to 80 mA
    :header-rows: 1
@@ -454,7 +458,8 @@ rows are judged on their schematic items.
      - 0.157
 
 
-- The output holds within 1.2 mV of 0.9 V at every corner and load, where row 1 allows 22.5 mV.
+- The output holds within 0.9 mV below and 1.2 mV above 0.9 V at every corner and load, where
+  row 1 allows 22.5 mV.
 - The efficiency at 60 mA is 84.7 to 87.0%. At 20 mA it falls to 69.6% at ff_hot, because the
   gate drive and the controller do not scale with the load.
 - The latch duty at ss_hot and 100 mA is 0.879, which leaves 0.071 to the 0.95 of the plan. The
@@ -466,19 +471,26 @@ rows are judged on their schematic items.
   bench's triangular load reached 1.595 V there, and the converter's peak current is higher.
 - The droop is 18.5 to 21.6 mV and positive at every corner, and the output is back within 1% in
   126 to 306 ns.
+- Every nominal drift is at most 0.16 mV. With 0.3 us of settling it reached 0.49 mV at ff_cold and
+  20 mA (the same runs with the window 0.1 us earlier), so the steady deck settles 0.4 us.
 
 Mismatch
 --------
 
-The 40 fixed-seed samples at tt and 60 mA read the lowest output 0.8946 V (sample 33) and the
-highest 0.9043 V (sample 29), which keeps 17 mV of margin to row 1 on either side. The error amp's
-offset, 1.215 mV in sigma ("Error amp", Mismatch), moves the output by 1.5 times as much, which
-matches the spread.
+``signoff sim signoff/buck_phase.toml steady --corner tt --at iload=60m --samples 40`` of
+2026-12-20, started at 15:43 UTC with the deck's 0.4 us of settling, read the lowest output
+0.8935 V (sample 33) and the highest 0.9064 V (sample 29), which keeps 16 mV of margin to row 1 on
+either side. The error amp's offset, 1.215 mV in sigma ("Error amp", Mismatch), moves the output by
+1.5 times as much, which matches the spread.
 
 The samples are not settled to the 0.2 mV that the nominal runs meet. Their drift across the window
-is -0.87 to 0.83 mV, because each sample starts from the nominal table and moves by its own offset
-through the loop's slow pole. A longer settling would cost 40 runs of the converter, and the figures
-keep their 17 mV of margin, so this stands as an open item in signoff/pending.
+is -2.08 to 1.82 mV, because each sample starts from the nominal table and moves by its own offset
+through the loop's slow pole. The plan settles them 0.5 us. With 0.5 us for every steady run, the
+first clean-clone ``.ci/run`` took 3383 s of its 3600. Its faults took 1799 s, and the longest of
+them, the emitter fault, ran its fifteen steady runs one after another. The deck therefore settles
+0.4 us (drift -0.87 to 0.83 mV at 0.5 us in the
+spec run of 13:45 UTC). The figures keep their 16 mV of margin, and the item stands open in
+signoff/pending.
 
 Second computations
 -------------------
@@ -487,7 +499,8 @@ Second computations
 a 10 ps maximum step in place of 100 ps, and compares them. It also compares droop and recovery
 with ``plugrid.sizing.loop``, given the drawn network (each element measured alone at tt) and the
 amplifier measured by erramp_ac, and the efficiency with the sizing's loss table. Its run of
-2026-12-20 (logs written from 13:59 to 14:12 UTC) gave the following.
+2026-12-20 (logs written from 13:59 to 14:12 UTC) gave the following. The steady deck then settled
+0.5 us, and its window, step and measures were the same as now.
 
 .. list-table::
    :header-rows: 1
@@ -623,8 +636,11 @@ a copy and rebuilds with ``make build``. The figures are from ``signoff sim`` on
 - The overlap fault costs 11 to 13 points of efficiency on the asymmetric dead-time cell, where the
   plan's first cell lost 13 to 29 mW. It still fails the bridge's own dead-time row.
 
-The three faults that the design does not catch are entered as [[fault]] entries and stand open in
-signoff/pending with these figures. The design is not weakened to catch them.
+The three faults that the design does not catch were entered as [[fault]] entries for the first
+clean-clone ``.ci/run`` (commit d44d8a4), which confirmed each as not caught. Their runs and the
+overlap fault's bridge rebuild only repeat a known miss, and that CI took 56 of its 60 minutes, so
+the entries were taken out of the gate again. The patches stay in ``tests/faults/``, and each miss
+stands in signoff/pending with these figures. The design is not weakened to catch them.
 
 Open items
 ----------

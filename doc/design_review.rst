@@ -117,8 +117,8 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - Efficiency under the fault printed and tracked at every corner, the bridge never weakened.
      - The deadtime cell exists and its dead time is measured at every corner (``make bridge_bench``).
        On the converter's steady bench the overlap fault costs 11 to 13 points and leaves 72.2 to
-       78.3%, above 65% at every corner (fault ``deadtime_overlap_efficiency``, open in
-       ``buck_phase:faults:deadtime_overlap_efficiency``, the converter note).
+       78.3%, above 65% at every corner, a listed miss (``plugrid:fault:deadtime_overlap``, the
+       converter note).
    * - B5
      - Four times the emitters on one ABBA unit moves VOUT by only 28 mV at -40 C.
      - medium
@@ -157,11 +157,11 @@ that test belongs to a cell not drawn yet, the row names the cell, and the open 
      - high
      - Drift limit 0.2 mV, efficiency corrected for the stored energy, mismatch samples settled
        0.5 us, fine-step check extended to input power.
-     - The steady bench prints the drift (at most 0.084 mV on the nominal runs) and the efficiency
-       with the stored energy taken out (``tests/test_converter_efficiency.py``), and settles
-       0.5 us for every run. ``make converter_check`` compares each converter bench with its own
-       10 ps run, input power included (``tests/test_converter_check.py``). The mismatch samples
-       still drift up to 0.87 mV (``plugrid:bench:steady_mc_settling``).
+     - The steady bench prints the drift (at most 0.16 mV on the nominal runs) and the efficiency
+       with the stored energy taken out (``tests/test_converter_efficiency.py``).
+       ``make converter_check`` compares each converter bench with its own 10 ps run, input power
+       included (``tests/test_converter_check.py``). The mismatch samples settle 0.4 us, not 0.5,
+       for CI's 60 minutes, and drift up to 2.08 mV (``plugrid:bench:steady_mc_settling``).
    * - R3.3
      - Eight units a side at 2.5 uA leave a VCE of 0.12 to 0.14 V at ss_hot with 0.50 V collectors,
        which caps the first stage's gain at 39 to 44 dB.

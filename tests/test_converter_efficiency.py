@@ -1,4 +1,3 @@
-"""The steady deck's stored-energy correction of the efficiency, on a circuit with a known step."""
 import math
 import os
 import subprocess

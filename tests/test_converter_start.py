@@ -1,4 +1,3 @@
-"""The start table's tt, 60 mA entry against a long settled run of the steady deck's circuit."""
 import pytest
 
 from conftest import CASES, ROOT
