@@ -468,7 +468,10 @@ schematic items. ``.ci/run`` repeats every row.
   high side's VDS reaching 1.73 V on the falling edge of LX. The falling dead time lets the 128 to
   132 mA in the inductor pull LX to -0.58 V before the low side turns on. This is the miss that the
   bridge's own row ``bridge_fall_window`` records (131 ps at ss_hot against 117 ps). The bridge
-  bench's triangular load reached 1.595 V there, and the converter's peak current is higher.
+  bench read 1.595 V there with an ideal PWM source and a triangular load of about 147 mA at its
+  peak, so the converter's higher stress does not come from a higher current. Its cause in the
+  converter (the modulator's PWM edge, the inductor ladder in place of a current source, or the
+  rail) was not isolated.
 - The droop is 18.5 to 21.6 mV and positive at every corner, and the output is back within 1% in
   126 to 306 ns.
 - Every nominal drift is at most 0.16 mV. With 0.3 us of settling it reached 0.49 mV at ff_cold and
