@@ -39,7 +39,8 @@ sets the duty through the modulator's gain VIN/Vramp of about 2.
    * - port
      - function
    * - VREF
-     - 0.9 V reference from outside the block
+     - 0.9 V reference from outside the block. The pin sinks the dividers' current, so it must be
+       driven from at most 700 ohm (section Networks)
    * - EN
      - high closes both pull-up switches, low opens them
    * - VDDA
@@ -85,6 +86,22 @@ capacitor of two 40.77 um squares (about 5 pF) from INP to ground, and two equal
 4 by 0.13 um from VDDA, one to Rpu' and one to PU. Each switch adds a few hundred ohms to its
 pull-up, the same on both sides, so k stays matched. EN low opens both switches, so no current
 flows from VDDA through the dividers in power-down, and INP settles at VREF.
+
+VREF is therefore not a high-impedance input. With EN high the matched divider's current flows
+from VDDA through the switch, Rpu' and R1' into VREF, and the pin sinks (VDDA - VREF)/(R1' + Rpu').
+From the six drawn units that is 0.3 V over 60 kohm, 5.0 uA, at tt. It is largest at ff_cold, where
+the rail is 1.26 V, the rppd sheet of the bcs corner is 234 against 260 ohm per square, and the
+model's temperature terms take another 1% off at -40 C. That gives 0.36 V over 53.5 kohm, 6.7 uA.
+Leaving out the switch's few hundred ohms makes both figures upper bounds.
+
+A resistance in series with the reference lifts the pin by that current times the resistance, and
+the loop holds VOUT equal to the pin, so VOUT rises by the same amount. The shift is always upward,
+and a little smaller than the product, since the current falls as the pin rises. We allow it 5 mV
+of row 1, which keeps more than 11 mV between the highest output of the section Figures
+(vout_high_mc) and the row's upper limit. At 6.7 uA that is 5 mV over 6.7 uA, 0.75 kohm, so the
+source must be at most 700 ohm. A reference filtered through a series resistor, or taken from a
+resistive divider of a bandgap, usually exceeds this and needs a buffer. The benches drive VREF from
+an ideal source.
 
 Benches
 -------
@@ -654,5 +671,7 @@ Open items
 - The Cc and overlap faults are not caught by the converter's rows.
 - The bias current, the soft-start level and the decoupling come from bench parts until the bias,
   softstart and decap cells exist, and the converter's wake and power-down benches come with them.
+  A wake with SS held at the rail, as these benches hold it, fails row 5's peak-current limit and
+  overshoots the output, so the softstart cell has to hold the inductor current.
 - compnet and levelup, like pwm and erramp, have no layout yet, so every converter row keeps its
   layout item in signoff/pending.
