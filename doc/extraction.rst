@@ -73,10 +73,19 @@ between a stacked pull-down and its foot, carries its current from one set of fi
 never through the node that Magic names after it. Reduced from that node, each lump would count the
 way to the named node, and the shared wiring would count twice. For such a net we take instead the
 resistance between every pair of merged instances that tap it, each finger drawing an equal share of
-1 A from the one set and returning it at the other. Two instances share the resistance between them in
-the ratio of their lumps from the named node. Three or more take the least-squares fit of the lumps
-to every pair, which is exact where the wiring is a star. The net's capacitors stay on the named
-node, which becomes the star point.
+1 A from the one set and returning it at the other. Two instances share the resistance between them
+equally, the T model of a uniform wire. Three or more take the least-squares fit of the lumps to
+every pair, which is exact where the wiring is a star. The net's capacitors stay on the named node,
+which becomes the star point.
+
+The equal split replaced a split in the ratio of the two instances' lumps from the named node,
+because Magic puts that node at a different place from one extraction of the same layout to the
+next. In six rc extractions of the bridge on 2026-12-21 (two ``make build`` runs and four runs of
+``signoff extract`` alone) it moved on xdeadtime_delay2_r and xdriver_hs_foot. On the first the old
+split gave 7.47 and 8.19 ohm in four of them and 0 and 15.67 ohm in two, and in those two the node
+xdeadtime_delay2_r__XM5, which the converter decks probe, was missing. The equal split gives 7.833
+ohm to both instances from all six, the same to 0.01%. The figures of the other notes come from
+builds with the earlier split.
 
 Equal finger currents make the lumped value an upper bound. The real currents favour the fingers
 near the port, and of all distributions they dissipate the least, so the lumped resistance reads

@@ -154,20 +154,20 @@ def test_resistance_between_two_tap_sets_by_hand():
 
 
 def test_star_recovers_the_arms_of_a_star_in_any_order():
-    assert extracted.star(STAR, [["a"], ["b"], ["d"]], [9, 9, 9]) == pytest.approx([1.0, 2.0, 3.0])
-    assert extracted.star(STAR, [["d"], ["b"], ["a"]], [9, 9, 9]) == pytest.approx([3.0, 2.0, 1.0])
+    assert extracted.star(STAR, [["a"], ["b"], ["d"]]) == pytest.approx([1.0, 2.0, 3.0])
+    assert extracted.star(STAR, [["d"], ["b"], ["a"]]) == pytest.approx([3.0, 2.0, 1.0])
 
 
-@pytest.mark.parametrize("named, expected", [((5.0, 8.0), (15 / 13, 24 / 13)), ((8.0, 5.0), (24 / 13, 15 / 13)),
-                                             ((0.0, 0.0), (1.5, 1.5))])
-def test_two_sets_share_their_resistance_as_their_lumps_from_the_named_node(named, expected):
-    wires = [("a", "b", 3.0), ("m", "a", 5.0)]
-    assert extracted.star(wires, [["a"], ["b"]], list(named)) == pytest.approx(list(expected))
+@pytest.mark.parametrize("named_at", ["a", "b"])
+@pytest.mark.parametrize("sets", [[["a"], ["b"]], [["b"], ["a"]]])
+def test_two_sets_share_their_resistance_equally_wherever_the_named_node_hangs(named_at, sets):
+    wires = [("a", "b", 3.0), ("m", named_at, 5.0)]
+    assert extracted.star(wires, sets) == pytest.approx([1.5, 1.5])
 
 
 def test_star_fails_where_a_tap_has_no_wiring():
     with pytest.raises(extracted.NetlistError, match="no wiring"):
-        extracted.star([("a", "b", 1.0), ("c", "d", 1.0)], [["a"], ["d"]], [1.0, 1.0])
+        extracted.star([("a", "b", 1.0), ("c", "d", 1.0)], [["a"], ["d"]])
 
 
 def test_internal_net_lumps_add_up_to_the_wiring_between_its_groups():
@@ -176,4 +176,12 @@ def test_internal_net_lumps_add_up_to_the_wiring_between_its_groups():
     lumps = {line.split()[0]: float(line.split()[3]) for line in text.splitlines() if line.startswith("RXM")}
     # The lower group's drain is VSS, the net first in the port list, so M is its source.
     assert lumps["RXM1_s"] + lumps["RXM2_s"] == pytest.approx(3.0, rel=1e-5)
-    assert lumps["RXM1_s"] == pytest.approx(15 / 13, rel=1e-5)
+    assert lumps["RXM1_s"] == pytest.approx(1.5, rel=1e-5)
+
+
+def test_internal_net_lumps_do_not_follow_the_named_node():
+    # Magic puts the named node at either end of such a net from one extraction to the next.
+    near_upper, _, _ = extracted.merged_netlist(CASES / "merge_internal.spice", CASES / "merge_internal_rc.spice")
+    near_lower, _, _ = extracted.merged_netlist(CASES / "merge_internal.spice",
+                                                CASES / "merge_internal_rc_lower.spice")
+    assert near_upper == near_lower

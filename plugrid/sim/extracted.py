@@ -285,24 +285,21 @@ def between(resistors, first, second):
     return float(np.mean([voltage[index[t]] for t in first]) - np.mean([voltage[index[t]] for t in second]))
 
 
-def star(resistors, tap_sets, from_node):
+def star(resistors, tap_sets):
     """Lumps from a net's star point to each set of taps, for a net that no port feeds.
 
     The current of such a net flows from one set of taps to another, never through the node that
     Magic names after the net, so each pair of lumps must add up to the resistance between its two
-    sets. Two sets share their resistance in the ratio of their lumps from the named node
-    (from_node), or equally where both are zero; three or more take the least-squares fit to every pair.
+    sets. Two sets share their resistance equally, the T model of a uniform wire, since Magic puts
+    the named node at a different place from one extraction of the same layout to the next. Three
+    or more take the least-squares fit to every pair.
     """
     count = len(tap_sets)
     pairs = [(i, j) for i in range(count) for j in range(i + 1, count)]
     ohms = {pair: between(resistors, tap_sets[pair[0]], tap_sets[pair[1]]) if resistors else 0.0
             for pair in pairs}
     if count == 2:
-        total = ohms[(0, 1)]
-        weight = from_node[0] + from_node[1]
-        if weight <= 0:
-            return [total / 2, total / 2]
-        return [total * from_node[0] / weight, total * from_node[1] / weight]
+        return [ohms[(0, 1)] / 2, ohms[(0, 1)] / 2]
     system = np.zeros((len(pairs), count))
     for row, (i, j) in enumerate(pairs):
         system[row, i] = system[row, j] = 1.0
@@ -337,8 +334,7 @@ def wiring(rc_netlist):
     for net, found in users.items():
         if net in rc_netlist.ports or len(found) < 2:
             continue
-        lumps = star(by_net.get(net, []), [taps for _, _, taps in found],
-                     [result[key][terminal] for key, terminal, _ in found])
+        lumps = star(by_net.get(net, []), [taps for _, _, taps in found])
         for (key, terminal, _), value in zip(found, lumps):
             result[key][terminal] = value
     return result
