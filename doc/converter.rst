@@ -178,7 +178,8 @@ start on the sizing's latch duty, and keeps the state at the last clock edge onc
 periods earlier agrees (output within 0.1 mV, inductor current within 1 mA, VC and G within
 0.3 mV).
 
-The plan asked for the averaged model's values here. In a prototype probe at tt and 60 mA, a
+"plugrid architecture", section Benches, asks for the averaged model's values here. In a
+prototype probe at tt and 60 mA, a
 start with the settled VC, o1, output and inductor current but the servo's gate G at its nominal
 0.55 V, 12 mV off its settled value, moved the output by 11 mV and took about 450 ns to come back
 within 0.2 mV. The ramp's charging current follows G with the PMOS's gm, and at a gm/I of 10 to 20
@@ -479,7 +480,8 @@ schematic items. ``.ci/run`` repeats every row.
   row 1 allows 22.5 mV.
 - The efficiency at 60 mA is 84.7 to 87.0%. At 20 mA it falls to 69.6% at ff_hot, because the
   gate drive and the controller do not scale with the load.
-- The latch duty at ss_hot and 100 mA is 0.879, which leaves 0.071 to the 0.95 of the plan. The
+- The latch duty at ss_hot and 100 mA is 0.879, which leaves 0.071 to the 0.95 of "plugrid
+  architecture", section Normal operation. The
   modulator's largest duty is 1 at every corner ("PWM modulator", Figures).
 - The stress misses at ss_cold and ss_hot at 100 mA. A waveform probe of the ss_cold run shows the
   high side's VDS reaching 1.73 V on the falling edge of LX. The falling dead time lets the 128 to
@@ -505,7 +507,8 @@ either side. The error amp's offset, 1.215 mV in sigma ("Error amp", Mismatch), 
 
 The samples are not settled to the 0.2 mV that the nominal runs meet. Their drift across the window
 is -2.08 to 1.82 mV, because each sample starts from the nominal table and moves by its own offset
-through the loop's slow pole. The plan settles them 0.5 us. With 0.5 us for every steady run, the
+through the loop's slow pole. "plugrid architecture", section Simulation budget, settles them
+0.5 us. With 0.5 us for every steady run, the
 first clean-clone ``.ci/run`` took 3383 s of its 3600. Its faults took 1799 s, and the longest of
 them, the emitter fault, ran its fifteen steady runs one after another. The deck therefore settles
 0.4 us (drift -0.87 to 0.83 mV at 0.5 us in the
@@ -614,8 +617,8 @@ Two tests hold the benches' own arithmetic.
 Faults
 ------
 
-The plan's faults on the converter rows are patches under ``tests/faults/`` that signoff applies to
-a copy and rebuilds with ``make build``. The figures are from ``signoff sim`` on patched copies of
+The faults of "plugrid architecture", section Planted faults, on the converter rows are patches
+under ``tests/faults/`` that signoff applies to a copy and rebuilds with ``make build``. The figures are from ``signoff sim`` on patched copies of
 2026-12-20, against clean runs of the same decks.
 
 .. list-table::
@@ -648,7 +651,7 @@ a copy and rebuilds with ``make build``. The figures are from ``signoff sim`` on
      - not caught
 
 - The emitter fault lowers VBE on the FB side by VT ln 4, so the loop settles with VOUT 1.5 times
-  that below VREF, as the plan expects.
+  that below VREF, as "plugrid architecture", section Error amp and its headroom, expects.
 - Without Cc the amplifier is not left open. The compnet's C2 and its R2 with C1 close it from VC to
   INN with a small feedback factor, and the converter's 5 MHz crossover sits far below the
   amplifier's own. erramp_ac sees the fault, a phase of -186 against -114 degrees at the unity-gain

@@ -251,8 +251,9 @@ runs then settled 0.5 us, and six faults were entered. To keep a margin, the ste
 converter note says.
 
 With those cuts ``.ci/run`` on a clean clone of b4f6e79 was green in 2371 s, its spec check taking
-1007 s and its faults 814 s. The machine of 2026-12-21 ran the same work 1.5 to 1.6 times slower.
-There ``make converter_cost`` read 322.2 s/us with nothing else running, above the 8-core ceiling,
-and ``.ci/run`` on a clean clone of 55b733f was green in 3848 s, 248 s over the plan's hour, with
-471 s of tests, 1675 s of spec check and 1392 s of faults. No bench or gate was cut for it, and the
-overrun stands in signoff/pending as ``plugrid:budget:ci_time``.
+1007 s and its faults 814 s. The machine of 2026-12-21 ran the same work 1.5 to 1.7 times slower.
+There ``make converter_cost`` read 322.2 s/us with nothing else running, above the 8-core ceiling.
+``.ci/run`` on a clean clone was green in 3848 s for 55b733f (471 s of tests, 1675 s of spec check,
+1392 s of faults) and in 4063 s for 37a37dc (465 s of tests, 1715 s of spec check, 1517 s of
+faults), over the hour of section Simulation budget. No bench or gate was cut for it, and the overrun stands in
+signoff/pending as ``plugrid:budget:ci_time``.

@@ -180,7 +180,7 @@ def test_internal_net_lumps_add_up_to_the_wiring_between_its_groups():
 
 
 def test_internal_net_lumps_do_not_follow_the_named_node():
-    # Magic puts the named node at either end of such a net from one extraction to the next.
+    # Magic moves the named node along such a net from one extraction to the next.
     near_upper, _, _ = extracted.merged_netlist(CASES / "merge_internal.spice", CASES / "merge_internal_rc.spice")
     near_lower, _, _ = extracted.merged_netlist(CASES / "merge_internal.spice",
                                                 CASES / "merge_internal_rc_lower.spice")

@@ -1,4 +1,3 @@
-"""The project's extracted netlist: Magic's parallel fingers merged, its wiring lumped per terminal."""
 import argparse
 import re
 import sys
@@ -386,7 +385,9 @@ def merged_netlist(c_path, rc_path=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m plugrid.sim.extracted", description=__doc__)
+    parser = argparse.ArgumentParser(
+        prog="python -m plugrid.sim.extracted",
+        description="Magic's extracted netlist with parallel fingers merged and the wiring lumped per terminal.")
     parser.add_argument("c_netlist", help="Magic's netlist with parasitics \"c\"")
     parser.add_argument("--rc", default=None, help="Magic's netlist of the same cell with parasitics \"rc\"")
     parser.add_argument("-o", "--output", required=True)
