@@ -618,8 +618,8 @@ Faults
 ------
 
 The faults of "plugrid architecture", section Planted faults, on the converter rows are patches
-under ``tests/faults/`` that signoff applies to a copy and rebuilds with ``make build``. The figures are from ``signoff sim`` on patched copies of
-2026-12-20, against clean runs of the same decks.
+under ``tests/faults/`` that signoff applies to a copy and rebuilds with ``make build``. The figures
+are from ``signoff sim`` on patched copies of 2026-12-20, against clean runs of the same decks.
 
 .. list-table::
    :header-rows: 1
